@@ -48,7 +48,11 @@ rstb   stb_s   stb   100
 xdut vdda vddd 0 inp inn outp outn vref g0 g1 c0 c1 c2 c3 c4 pd pdt rst stb cmp por_n
 + vigla_core
 
-* ADC sampling load, switches held closed
+* ADC sampling load, sampling switches held closed, reset held open
 vclk  clk  0 {vdd}
 vclkb clkb 0 0
-xadc  outp outn clk clkb vadc 0 adc_load
+vrst  arst  0 0
+vrstb arstb 0 {vdd}
+vacm  acm_s 0 {vdd/2}
+racm  acm_s acm 50
+xadc  outp outn clk clkb arst arstb acm vadc 0 adc_load

@@ -38,5 +38,8 @@ xclk  clk clkb clock32 run={clk_run}
 xdut vdda vddd 0 inp inn outp outn clk vref en g0 g1
 + code0 code1 code2 code3 code4 ready vigla
 
-* ADC sampling load at 32 MHz
-xadc outp outn clk clkb vadc 0 adc_load
+* ADC sampling load at 32 MHz, reset to its common mode in every hold phase
+xarst arst arstb reset32 run={clk_run}
+vacm  acm_s 0 {vdd/2}
+racm  acm_s acm 50
+xadc  outp outn clk clkb arst arstb acm vadc 0 adc_load

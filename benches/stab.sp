@@ -48,12 +48,16 @@ xmix  sp sn inp inn mixer
 xfilter vdda 0 inp inn outp outn vcm ib1 ib2 pd pdn g0 g1 g0n g1n
 + c0 c1 c2 c3 c4 biquad
 
-* ADC sampling load, switches held closed or open
+* ADC sampling load, switches held closed or open, reset held open
 vclk  clk_s  0 {vddd}
 vclkb clkb_s 0 0
 rclk  clk_s  clk  100
 rclkb clkb_s clkb 100
-xadc  outp outn clk clkb vdda 0 adc_load
+vrst  arst  0 0
+vrstb arstb 0 {vddd}
+vacm  acm_s 0 {vdd/2}
+racm  acm_s acm 50
+xadc  outp outn clk clkb arst arstb acm vdda 0 adc_load
 
 * ------------------------------------------------------------------
 * loop probes
