@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl test signoff pending $(BENCHES) ramp clean
+.PHONY: all netlist rtl test signoff pending $(BENCHES) ramp crossings clean
 
 all: netlist rtl
 
@@ -54,6 +54,15 @@ $(BENCHES): all
 # whole macro on a 20 us supply ramp with en tied high, outside CI
 ramp: all
 	signoff sim benches/outside_ci.toml ramp --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high
+CROSSING_BENCHES := stab bias gain
+
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  -j 4 --out build/crossings > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
 
 # sign-off and tests
 test: all
