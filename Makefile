@@ -12,9 +12,9 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl test signoff pending $(BENCHES) ramp clean
+.PHONY: all netlist rtl layout test signoff pending $(BENCHES) ramp clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # schematics
 netlist: $(NETLISTS)
@@ -29,6 +29,19 @@ build/xschem/%.spice: cells/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# OTA layout. Magic writes its GDS without EXTBlock on the rppd
+# resistors, so extblock.py adds it afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl layout/extblock.py
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/magic.log 2>&1 \
+	  || { tail -20 build/magic.log; exit 1; }
+	test -f build/layout/ota.gds || { tail -20 build/magic.log; exit 1; }
+	python3 layout/extblock.py $@
 
 # logic for d_cosim
 RTL_SOURCES := rtl/vigla_clock_gate.sv rtl/vigla_ctrl.sv rtl/vigla_ctrl_cosim.sv
