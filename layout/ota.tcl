@@ -586,6 +586,7 @@ foreach net $order {
     set x1 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.5}]
     set x2 [expr {[tcl::mathfunc::max {*}$span($net)] + 0.5}]
     rect metal4 $x1 [expr {$track_y($net) - $h}] $x2 [expr {$track_y($net) + $h}]
+    puts [format "track %-6s y %6.2f x %7.2f to %7.2f, %d wires" $net $track_y($net) $x1 $x2 [llength $span($net)]]
     set track_x($net) $x1
 }
 
