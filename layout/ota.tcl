@@ -102,6 +102,9 @@ set groups {
 
 set ports {vdda vss inp inn outp outn vcm ibias pd pdn}
 
+set groups_row [dict create]
+foreach {group grow pattern} $groups { dict set groups_row $group $grow }
+
 # ---------------------------------------------------------------- rules
 # Every via is one 0.2 um tile (one cut) with 0.4 um pads around it, so
 # that the pads meet the minimum area of Metal2 to Metal4.
@@ -110,6 +113,8 @@ set wire        0.3
 set pad         0.4
 set track_w     0.4
 set track_gap   0.3
+set signal_gap  1.2
+set signal_nets {o1a o1b dp dn fa fb inp inn outp outn}
 set supply_w    1.0
 set unit_gap    0.6
 set group_gap   1.5
@@ -296,9 +301,9 @@ proc place {cell x y} {
 
 # A terminal is a point on its net, reached by a vertical wire from the
 # channel: metal3 from below, metal5 from above.
-proc terminal {net x y side} {
+proc terminal {net x y side {group ""}} {
     global terminals
-    lappend terminals [list $net [snap $x] [snap $y] $side]
+    lappend terminals [list $net [snap $x] [snap $y] $side $group]
 }
 
 # One transistor unit, with its drain and source straps on metal2 and
@@ -330,7 +335,7 @@ proc draw_mos {unit type x edge side nets} {
     rect metal1 [expr {$cx - 0.15}] [expr {$cy + $gy1}] [expr {$cx + 0.15}] [expr {$cy + $yg + 0.15}]
     square via1 $cx [expr {$cy + $yg}] 0.2
     square metal2 $cx [expr {$cy + $yg}] $pad
-    terminal $gate $cx [expr {$cy + $yg}] $side
+    terminal $gate $cx [expr {$cy + $yg}] $side $::current_group
 
     # drains on even stripes at the top, sources on odd ones at the bottom
     set xd [expr {$cx - $pitch_term}]
@@ -359,8 +364,8 @@ proc draw_mos {unit type x edge side nets} {
         [expr {[tcl::mathfunc::max {*}$dx] + 0.15}] [expr {$yd + 0.15}]
     rect metal2 [expr {[tcl::mathfunc::min {*}$sx] - 0.15}] [expr {$ys - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$sx] + 0.15}] [expr {$ys + 0.15}]
-    terminal $drain $xd $yd $side
-    terminal $source $xs $ys $side
+    terminal $drain $xd $yd $side $::current_group
+    terminal $source $xs $ys $side $::current_group
 
     return [list $x [expr {$cy + $bottom}] [expr {$x + $x2 - $x1}] [expr {$cy + $top}]]
 }
@@ -372,6 +377,7 @@ proc draw_row {row x0 edge side} {
     set feet {}
     foreach {group grow pattern} $groups {
         if {$grow ne $row} continue
+        set ::current_group $group
         set names [members $group]
         set count [dict create]
         foreach letter [split $pattern ""] {
@@ -532,53 +538,130 @@ proc ring {box diff contact rail side} {
 }
 
 # ---------------------------------------------------------------- rows
-# The channel runs from y = 0 up to its height; rows hang below it and
-# stand above it, one ring gap and one ring clear of its edges.
+# The channel runs from y = 0 up to its height. Each transistor row
+# keeps a band between it and the channel for its groups' local buses,
+# one level for every net of the group.
 set clear [expr {$ring_gap + $ring_w + 0.5}]
+set level_pitch [expr {$track_w + 0.6}]
 
-set nrow [draw_row n 0 [expr {-$clear}] south]
-set nring [ring $nrow psd psc vss south]
+set levels 1
+foreach {group grow pattern} $groups {
+    if {$grow ni {n p}} continue
+    set group_nets [expr {$grow eq "n" ? "vss" : "vdda"}]
+    foreach name [members $group] {
+        foreach net [dict get $table $name nets] {
+            if {$net ni $group_nets} { lappend group_nets $net }
+        }
+    }
+    set bus_nets($group) $group_nets
+    set levels [expr {max($levels, [llength $group_nets])}]
+}
+set band [expr {$levels * $level_pitch + 0.3}]
+
+set nedge [expr {-$clear - $band}]
+set nrow [draw_row n 0 $nedge south]
+set nring [ring [lreplace $nrow 3 3 [expr {-$clear + $ring_gap}]] psd psc vss south]
 set rx [expr {[lindex $nring 2] + 1.0 + $ring_w + $ring_gap}]
 set rrow [draw_resistors $rx [expr {-$clear}]]
 set rring [ring $rrow psd psc vss south]
 
-# tracks, one per net, vss lowest and vdda highest
+# tracks, one per net, from the nets mostly below the channel up to
+# those mostly above it
 set nets {}
-dict for {name device} $table { lappend nets {*}[dict get $device nets] }
-set nets [lsort -unique $nets]
-set order [list vss]
-foreach n $nets { if {$n ni {vss vdda}} { lappend order $n } }
-lappend order vdda
+dict for {name device} $table {
+    set grow [dict get $groups_row [dict get $device place]]
+    foreach net [dict get $device nets] {
+        lappend nets $net
+        if {![info exists north($net)]} { set north($net) 0; set south($net) 0 }
+        if {$grow in {p c}} { incr north($net) } else { incr south($net) }
+    }
+}
+set order {}
+foreach net [lsort -unique $nets] {
+    if {$net in {vss vdda}} continue
+    lappend order [list $net [expr {double($north($net)) / ($north($net) + $south($net))}]]
+}
+set order [concat vss [lmap item [lsort -real -index 1 $order] {lindex $item 0}] vdda]
 
+# Signal tracks of the differential path keep a wider gap to their
+# neighbours, since the coupling between a pair counts twice for the
+# differential mode.
 set y 0.5
+set previous ""
 foreach net $order {
     set width [expr {$net in {vss vdda} ? $supply_w : $track_w}]
+    if {$previous ne ""} {
+        set wide [expr {$net in $signal_nets || $previous in $signal_nets}]
+        set y [expr {$y + ($wide ? $signal_gap : $track_gap)}]
+    }
     set track_y($net) [expr {$y + $width / 2.0}]
     set track_h($net) $width
-    set y [expr {$y + $width + $track_gap}]
+    set y [expr {$y + $width}]
+    set previous $net
 }
+set y [expr {$y + $track_gap}]
 set channel [expr {$y + 0.2}]
 
-set prow [draw_row p 0 [expr {$channel + $clear}] north]
-set pring [ring $prow nsd nsc vdda north]
+set pedge [expr {$channel + $clear + $band}]
+set prow [draw_row p 0 $pedge north]
+set pring [ring [lreplace $prow 1 1 [expr {$channel + $clear - $ring_gap}]] nsd nsc vdda north]
 lassign $pring px1 py1 px2 py2
 rect nwell [expr {$px1 - 0.5}] [expr {$py1 - 0.5}] [expr {$px2 + 0.5}] [expr {$py2 + 0.5}]
 set crow [draw_caps [expr {$px2 + 2.5}] [expr {$channel + 0.5}]]
 
 # ---------------------------------------------------------------- wiring
+# Within a group, the terminals of one net meet on a local bus (Metal4)
+# and one of them, the nearest the middle, goes on to the channel.
 foreach t $terminals {
-    lassign $t net x y side
+    lassign $t net x y side group
+    if {$group ne ""} { lappend members_of($group,$net) $x }
+}
+
+foreach t $terminals {
+    lassign $t net x y side group
     set ty $track_y($net)
-    lappend span($net) $x
+    set trunk 1
+    set bus ""
+    if {$group ne "" && [llength $members_of($group,$net)] > 1} {
+        set xs $members_of($group,$net)
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best [lindex [lsort -real -command {apply {{a b} {
+            upvar 1 middle m
+            expr {abs($a - $m) < abs($b - $m) ? -1 : (abs($a - $m) > abs($b - $m) ? 1 : 0)}
+        }}} $xs] 0]
+        set trunk [expr {$x == $best}]
+        set level [lsearch $bus_nets($group) $net]
+        if {$side eq "south"} {
+            set bus [expr {$nedge + 0.5 + $level * $level_pitch}]
+        } else {
+            set bus [expr {$pedge - 0.5 - $level * $level_pitch}]
+        }
+        set bus_y($group,$net) $bus
+    }
+    if {$trunk} {
+        lappend span($net) $x
+        set end $ty
+    } else {
+        set end $bus
+    }
     if {$side eq "south"} {
         stack $x $y 2 3
-        rect metal3 [expr {$x - $wire / 2.0}] $y [expr {$x + $wire / 2.0}] [expr {$ty + 0.15}]
-        stack $x $ty 3 4
+        rect metal3 [expr {$x - $wire / 2.0}] $y [expr {$x + $wire / 2.0}] [expr {$end + 0.15}]
+        if {$trunk} { stack $x $ty 3 4 }
+        if {$bus ne ""} { stack $x $bus 3 4 }
     } else {
         if {$side eq "north"} { stack $x $y 2 5 }
-        rect metal5 [expr {$x - $wire / 2.0}] [expr {$ty - 0.15}] [expr {$x + $wire / 2.0}] $y
-        stack $x $ty 4 5
+        rect metal5 [expr {$x - $wire / 2.0}] [expr {$end - 0.15}] [expr {$x + $wire / 2.0}] $y
+        if {$trunk} { stack $x $ty 4 5 }
+        if {$bus ne ""} { stack $x $bus 4 5 }
     }
+}
+
+foreach key [array names bus_y] {
+    set xs $members_of($key)
+    set h [expr {$track_w / 2.0}]
+    rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$bus_y($key) - $h}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$bus_y($key) + $h}]
 }
 
 foreach net $order {
