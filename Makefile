@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout test signoff pending $(BENCHES) ramp clean
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp clean
 
 all: netlist rtl layout
 
@@ -42,6 +42,10 @@ build/layout/ota.gds: layout/ota.tcl layout/extblock.py
 	  || { tail -20 build/magic.log; exit 1; }
 	test -f build/layout/ota.gds || { tail -20 build/magic.log; exit 1; }
 	python3 layout/extblock.py $@
+
+# picture of the layout for the documents, committed
+plot: build/layout/ota.gds
+	python3 layout/plot.py $< doc/ota_layout.png
 
 # logic for d_cosim
 RTL_SOURCES := rtl/vigla_clock_gate.sv rtl/vigla_ctrl.sv rtl/vigla_ctrl_cosim.sv
