@@ -5,9 +5,16 @@
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/spice/biquad.spice
 
+* The OTA is the block under test. The cells around it are not drawn and
+* come in as their schematic netlists, as the filter's own benches have them.
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/vcm_gen.spice
+.include $ROOT/build/xschem/gain_array.spice
+.include $ROOT/build/xschem/cap_array.spice
+
 * capacitor code and gain step (0 to 3 for 0 to 18 dB)
-* Code 31 at 0 dB has the least margin of codes 0 and 31 at 0 and 18 dB,
-* at every corner.
+* Code 31 at 0 dB has the least margin of codes 0 and 31 at 0 and 18 dB
+* at tt and ff_hot. At ss_cold code 0 at 18 dB finds no operating point.
 .param code = 31
 .param step = 0
 .param bit0 = {floor(code / 1) - 2 * floor(code / 2)}
