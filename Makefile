@@ -38,6 +38,7 @@ layout: build/layout/ota.gds
 
 build/layout/ota.gds: layout/ota.tcl layout/extblock.py
 	rm -rf build/layout
+	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/magic.log 2>&1 \
 	  || { tail -20 build/magic.log; exit 1; }
 	test -f build/layout/ota.gds || { tail -20 build/magic.log; exit 1; }
