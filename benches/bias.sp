@@ -34,6 +34,9 @@ xpor  vddd 0 por_n por
 .options method=gear reltol=1e-4
 
 .control
+* Newton only, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
+
 
 * run 0: en edge on a steady supply; run 1: supply ramp with en tied high
 * Start time is the last moment a load current lies outside 5% of its final

@@ -4,6 +4,10 @@
 * ------------------------------------------------------------------
 .include $ROOT/benches/macro_harness.inc
 
+* macro
+xdut vdda vddd 0 inp inn outp outn clk vref en g0 g1
++ code0 code1 code2 code3 code4 ready vigla
+
 * timing
 * The DC input is held 13 us past enable, so a slow tail after ready shows.
 .param supply_start=1 t_ramp=1u clk_run=1 g0v=0 g1v=0 t_en=0.5u t_tones=13.5u t_stop=25.5u
@@ -25,6 +29,9 @@ bsig sigd 0 v = time < {t_tones} ? {dc_in} : {tone} * (
 + v(code0) v(code1) v(code2) v(code3) v(code4)
 
 .control
+* Newton only, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
+
 tran 1n $&t_stop 0 2n
 
 * ready and code

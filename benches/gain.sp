@@ -10,9 +10,6 @@
 .options method=gear reltol=1e-4 rshunt=1e11
 
 .control
-* replica off, as after calibration
-alter vpdt dc = $vhi
-
 * gain settings, each kept in a shell variable for the same reason
 alter vg0 dc = 0
 alter vg1 dc = 0

@@ -4,8 +4,14 @@
 * ------------------------------------------------------------------
 .include $ROOT/benches/macro_harness.inc
 
-* two tones of 0.4 Vppd each; the record is the last 10 us, after ready
-.param supply_start=1 t_ramp=1u clk_run=1 g0v=0 g1v=0 t_en=0.5u t_stop=20.5u f1=0.8e6 f2=0.9e6 tone=0.2
+* macro
+xdut vdda vddd 0 inp inn outp outn clk vref en g0 g1
++ code0 code1 code2 code3 code4 ready vigla
+
+* two tones of 0.4 Vppd each
+* The record is the last 10 us. It starts 0.5 us after ready, which is
+* about 1 us after the last code change.
+.param supply_start=1 t_ramp=1u clk_run=1 g0v=0 g1v=0 t_en=0.5u t_stop=17.5u f1=0.8e6 f2=0.9e6 tone=0.2
 .csparam t_stop=t_stop f1=f1 f2=f2
 
 * mixer voltage
@@ -17,6 +23,9 @@ bsig sigd 0 v = {tone} * (sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time + 1.0))
 .save v(outp) v(outn) v(ready) v(vddd)
 
 .control
+* Newton only, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
+
 tran 1n $&t_stop 0 2n
 
 * the record must start after ready

@@ -1,11 +1,12 @@
 * vigla harness
 * ------------------------------------------------------------------
-* macro_harness.inc -- vigla with logic, mixer, ADC load and clock
+* macro_harness.inc -- mixer, ADC load, clock and pins of vigla
 * ------------------------------------------------------------------
-* The deck sets the differential mixer voltage on node sigd and the
-* parameters t_en (enable edge, en follows vddd after it), g0v and g1v
-* (gain pins, 0 or 1), clk_run (1 runs the clock, 0 holds it low), and
-* supply_start and t_ramp (supplies ramp from supply_start * vdd).
+* The deck places the macro (xdut, or its core and logic apart), sets the
+* differential mixer voltage on node sigd and the parameters t_en (enable
+* edge, en follows vddd after it), g0v and g1v (gain pins, 0 or 1), clk_run
+* (1 runs the clock, 0 holds it low), and supply_start and t_ramp (supplies
+* ramp from supply_start * vdd).
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/tune.spice
@@ -34,9 +35,6 @@ vg1   g1_s 0 {g1v * vddd}
 rg0   g0_s g0 100
 rg1   g1_s g1 100
 xclk  clk clkb clock32 run={clk_run}
-
-xdut vdda vddd 0 inp inn outp outn clk vref en g0 g1
-+ code0 code1 code2 code3 code4 ready vigla
 
 * ADC sampling load at 32 MHz, reset to its common mode in every hold phase
 xarst arst arstb reset32 run={clk_run}

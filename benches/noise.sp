@@ -10,10 +10,6 @@
 .options method=gear reltol=1e-4 rshunt=1e11
 
 .control
-
-* replica off, as after calibration
-alter vpdt dc = $vhi
-
 * 18 dB, mixer resistance noiseless in the fixture
 alter vg0 dc = $vhi
 alter vg1 dc = $vhi

@@ -4,6 +4,10 @@
 * ------------------------------------------------------------------
 .include $ROOT/benches/macro_harness.inc
 
+* macro
+xdut vdda vddd 0 inp inn outp outn clk vref en g0 g1
++ code0 code1 code2 code3 code4 ready vigla
+
 * 20 us ramp from 0; en follows vddd from the start
 .param supply_start=0 t_ramp=20u clk_run=1 g0v=0 g1v=0 t_en=0
 vsig sigd 0 0
@@ -14,6 +18,9 @@ vsig sigd 0 0
 .save v(vddd) v(ready) v(xdut.por_n) v(code0) v(code1) v(code2) v(code3) v(code4)
 
 .control
+* Newton only, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
+
 tran 1n 40u 0 5n
 
 * supply at por release and at ready

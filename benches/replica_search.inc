@@ -2,11 +2,16 @@
 * ------------------------------------------------------------------
 * replica_search.inc -- five-step code search in the control block
 * ------------------------------------------------------------------
-* Needs the code sources vc0..vc4 and vddd, rst and strobe sources that
-* reset for 2 cycles, integrate 32 and strobe at 1062.5 ns, and a cmp node.
-* Leaves the code on the sources and in the shell variables code and vhi.
+* Needs the code sources vc0..vc4 and vddd, a wake from power-down whose
+* strobe rises at 1662.5 ns, and a cmp node. Leaves the code on the sources,
+* the core on and the replica off for .ac and .noise, and the code and the
+* supply in the shell variables code and vhi.
 
 .control
+* Newton only: the transient fallback is switched off, so an operating point
+* that Newton (with gmin and source stepping) cannot find stops the run.
+optran 1 1 1 0 1u 0
+
 * five-step search over the replica, MSB first
 * Search state lives in shell variables, because every tran opens a new plot.
 let vh = @vddd[dc]
@@ -26,8 +31,8 @@ repeat 5
   alter vc2 dc = $&v2
   alter vc1 dc = $&v1
   alter vc0 dc = $&v0
-  tran 0.5n 1.125u
-  meas tran decision find v(cmp) at=1.12u
+  tran 0.5n 1.725u
+  meas tran decision find v(cmp) at=1.72u
   if decision > $vhi / 2
     set code = $trialv
   end
@@ -48,4 +53,10 @@ alter vc3 dc = $&v3
 alter vc2 dc = $&v2
 alter vc1 dc = $&v1
 alter vc0 dc = $&v0
+
+* state after calibration: core on, replica off and out of reset
+alter vpd dc = 0
+alter vpdt dc = $vhi
+alter vrst dc = 0
+alter vstb dc = 0
 .endc

@@ -82,7 +82,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 500 0 0 {name=MN9 l=0.5u w=0.5u ng=1 m=1 mode
 C {lab_pin.sym} 520 470 0 1 {name=l39 lab=pg}
 C {lab_pin.sym} 480 500 0 0 {name=l40 lab=su}
 C {lab_pin.sym} 520 500 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 520 530 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 520 530 0 1 {name=l42 lab=vssb}
 T {kicks the PMOS gates low} 540 490 0 0 0.2 0.2 {}
 
 T {power-down} 800 420 0 0 0.25 0.25 {}
@@ -95,13 +95,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=MND1 l=0.13u w=1u ng=1 m=1 mod
 C {lab_pin.sym} 1020 610 0 1 {name=l47 lab=ng}
 C {lab_pin.sym} 980 640 0 0 {name=l48 lab=pd}
 C {lab_pin.sym} 1020 640 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 1020 670 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1020 670 0 1 {name=l50 lab=vssb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=MND2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 1 {name=l51 lab=su}
 C {lab_pin.sym} 1180 640 0 0 {name=l52 lab=pd}
 C {lab_pin.sym} 1220 640 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1220 670 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1220 670 0 1 {name=l54 lab=vssb}
 T {holds su low so the start-up cannot fight the clamps} 1000 700 0 0 0.2 0.2 {}
+T {The clamps and the start-up return to vssb, not vss. Returned to vss they let the
+off K = 4 device and its resistor leak around the footer, 0.13 uA at ff_hot.} 1000 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MPH l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l55 lab=vdda}
 C {lab_pin.sym} 1380 500 0 0 {name=l56 lab=pd}

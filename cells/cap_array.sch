@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 70 0 1 {name=l9 lab=vg}
 C {lab_pin.sym} 580 100 0 0 {name=l10 lab=c1}
 C {lab_pin.sym} 620 100 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 130 0 1 {name=l12 lab=t1}
-C {sg13g2_pr/cap_cmim.sym} 620 220 0 0 {name=C1 model=cap_cmim w=5.618e-6 l=5.618e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 220 0 0 {name=C1[1:0] model=cap_cmim w=5.618e-6 l=5.618e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 620 190 0 0 {name=l13 lab=t1}
 C {lab_pin.sym} 620 250 0 0 {name=l14 lab=out}
 T {two units} 640 210 0 0 0.2 0.2 {}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 820 70 0 1 {name=l15 lab=vg}
 C {lab_pin.sym} 780 100 0 0 {name=l16 lab=c2}
 C {lab_pin.sym} 820 100 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 820 130 0 1 {name=l18 lab=t2}
-C {sg13g2_pr/cap_cmim.sym} 820 220 0 0 {name=C2 model=cap_cmim w=5.618e-6 l=5.618e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 820 220 0 0 {name=C2[3:0] model=cap_cmim w=5.618e-6 l=5.618e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 190 0 0 {name=l19 lab=t2}
 C {lab_pin.sym} 820 250 0 0 {name=l20 lab=out}
 T {four units} 840 210 0 0 0.2 0.2 {}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 1020 70 0 1 {name=l21 lab=vg}
 C {lab_pin.sym} 980 100 0 0 {name=l22 lab=c3}
 C {lab_pin.sym} 1020 100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 130 0 1 {name=l24 lab=t3}
-C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C3 model=cap_cmim w=5.618e-6 l=5.618e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 220 0 0 {name=C3[7:0] model=cap_cmim w=5.618e-6 l=5.618e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 0 {name=l25 lab=t3}
 C {lab_pin.sym} 1020 250 0 0 {name=l26 lab=out}
 T {eight units} 1040 210 0 0 0.2 0.2 {}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1220 70 0 1 {name=l27 lab=vg}
 C {lab_pin.sym} 1180 100 0 0 {name=l28 lab=c4}
 C {lab_pin.sym} 1220 100 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1220 130 0 1 {name=l30 lab=t4}
-C {sg13g2_pr/cap_cmim.sym} 1220 220 0 0 {name=C4 model=cap_cmim w=5.618e-6 l=5.618e-6 m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1220 220 0 0 {name=C4[15:0] model=cap_cmim w=5.618e-6 l=5.618e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 0 {name=l31 lab=t4}
 C {lab_pin.sym} 1220 250 0 0 {name=l32 lab=out}
 T {sixteen units} 1240 210 0 0 0.2 0.2 {}

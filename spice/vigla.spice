@@ -1,6 +1,6 @@
 * Vigla channel-select filter macro
 * ------------------------------------------------------------------
-* vigla.spice -- analog core, control logic and digital buffers
+* vigla.spice -- analog core and control logic with its buffers
 * ------------------------------------------------------------------
 
 * d_cosim lists vector bits MSB first, in the order of vigla_ctrl_cosim.
@@ -11,26 +11,27 @@
 .subckt vigla vdda vddd vss inp inn outp outn clk vref en gain0 gain1
 + code0 code1 code2 code3 code4 ready
 
-* ------------------------------------------------------------------
-* Analog core
-* ------------------------------------------------------------------
-
-xcore vdda vddd vss inp inn outp outn vref gain0 gain1
+xcore  vdda vddd vss inp inn outp outn vref gain0 gain1
 + c0 c1 c2 c3 c4 pd pd_tune rst_rep strobe cmp por_n vigla_core
+xlogic vddd vss clk en cmp por_n c0 c1 c2 c3 c4 pd pd_tune rst_rep strobe
++ code0 code1 code2 code3 code4 ready vigla_logic
+
+.ends vigla
 
 * ------------------------------------------------------------------
-* Input receivers
+* Control logic with its receivers, drivers and routes
 * ------------------------------------------------------------------
 
+.subckt vigla_logic vddd vss clk en cmp por_n c0 c1 c2 c3 c4 pd pd_tune
++ rst_rep strobe code0 code1 code2 code3 code4 ready
+
+* input receivers
 xin_clk   clk_buf   clk   vddd vss sg13g2_buf_1
 xin_en    en_buf    en    vddd vss sg13g2_buf_1
 xin_por   por_buf   por_n vddd vss sg13g2_buf_1
 xin_cmp   cmp_buf   cmp   vddd vss sg13g2_buf_1
 
-* ------------------------------------------------------------------
-* Control logic
-* ------------------------------------------------------------------
-
+* controller
 * Bridge delays stand in for the input gate and the flop clock-to-output
 * time. They are short against the 31.25 ns clock, and the integration
 * window is set by two outputs that see the same delays.
@@ -48,10 +49,7 @@ aout [d_pd_n d_pd_tune_n d_rst_rep d_strobe d_code4_n d_code3 d_code2 d_code1 d_
 .model vigla_dac  dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=0.2n t_fall=0.2n
 
-* ------------------------------------------------------------------
-* Drivers toward the core
-* ------------------------------------------------------------------
-
+* drivers toward the core
 * Bits that reset high arrive inverted, so d_cosim's all-zero start is the
 * reset state, and inverters restore them.
 
@@ -65,10 +63,7 @@ xdrv_c2      c2       l_code2     vddd vss sg13g2_buf_2
 xdrv_c3      c3       l_code3     vddd vss sg13g2_buf_2
 xdrv_c4      c4       l_code4_n   vddd vss sg13g2_inv_4
 
-* ------------------------------------------------------------------
-* Drivers toward the pins
-* ------------------------------------------------------------------
-
+* drivers toward the pins
 xpin_code0   code0    l_code0     vddd vss sg13g2_buf_1
 xpin_code1   code1    l_code1     vddd vss sg13g2_buf_1
 xpin_code2   code2    l_code2     vddd vss sg13g2_buf_1
@@ -76,11 +71,7 @@ xpin_code3   code3    l_code3     vddd vss sg13g2_buf_1
 xpin_code4   code4    l_code4_n   vddd vss sg13g2_inv_1
 xpin_ready   ready    l_ready     vddd vss sg13g2_buf_1
 
-* ------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------
-
-* routes from the logic across the core, longest to the cap arrays
+* estimated routes from the logic across the core, longest to the cap arrays
 xw_pd      pd       vss cparasitic C=40f
 xw_pd_tune pd_tune  vss cparasitic C=20f
 xw_rst     rst_rep  vss cparasitic C=20f
@@ -94,4 +85,4 @@ xw_cmp     cmp      vss cparasitic C=10f
 xw_por     por_n    vss cparasitic C=10f
 xw_clk     clk_buf  vss cparasitic C=10f
 
-.ends vigla
+.ends vigla_logic
