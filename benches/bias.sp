@@ -31,7 +31,9 @@ rrf   ro rn 100k
 * power-on reset on the same supply
 xpor  vddd 0 por_n por
 
-.options method=gear reltol=1e-4
+* In power-down the footer node of the bias floats on leakage alone, and
+* Newton failed on it at ss_cold without a shunt (1e11 Ohm per node).
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
 * Newton only, so a failed operating point stops the run
