@@ -35,7 +35,7 @@ xrl4  rl3  0    0 rppd w=1e-6 l=405.9e-6 m=1 b=0
 * StrongARM on a slow ramp across vref, strobed every second cycle
 * The ramp moves 0.1 mV between decisions, so the first decision of 1 sits
 * within 0.1 mV of the offset.
-.param span=10m t_span=12.5u
+.param span=5m t_span=6.25u
 .csparam q_half={vddd / 2}
 vcp   cp_s 0 pwl(0 {0.3 - span} {t_span} {0.3 + span})
 vcn   cn_s 0 0.3
@@ -60,7 +60,7 @@ let rep = (v(out) - v(vref)) * 1e3
 echo "rep_offset_mv = $&rep"
 
 * first decision of 1 on the ramp
-tran 0.5n 12.5u 0 1n
+tran 0.5n 6.25u 0 2n
 meas tran t_flip when v(q)=$&q_half rise=1
 meas tran cmp_in find v(cp_s) at=$&t_flip
 let cmp = (cmp_in - 0.3) * 1e3
