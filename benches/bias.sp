@@ -31,9 +31,14 @@ rrf   ro rn 100k
 * power-on reset on the same supply
 xpor  vddd 0 por_n por
 
-.options method=gear reltol=1e-4
+* In power-down the footer node of the bias floats on leakage alone, and
+* Newton failed on it at ss_cold without a shunt (1e11 Ohm per node).
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
+* Newton only, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
+
 
 * run 0: en edge on a steady supply; run 1: supply ramp with en tied high
 * Start time is the last moment a load current lies outside 5% of its final
