@@ -256,12 +256,12 @@ C {sg13g2_pr/cap_cmim.sym} 3020 420 0 0 {name=CSB model=cap_cmim w=5.8e-6 l=5.8e
 C {lab_pin.sym} 3020 390 0 0 {name=l141 lab=outn}
 C {lab_pin.sym} 3020 450 0 0 {name=l142 lab=cms}
 T {50 fF bypass} 3100 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 540 0 0 {name=MCT l=0.25u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 540 0 0 {name=MCT l=0.25u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 510 0 1 {name=l143 lab=ctail}
 C {lab_pin.sym} 3020 570 0 1 {name=l144 lab=ctf}
 C {lab_pin.sym} 2980 540 0 0 {name=l145 lab=ibias}
 C {lab_pin.sym} 3020 540 0 1 {name=l146 lab=vss}
-T {tail, 20 uA} 3100 530 0 0 0.2 0.2 {}
+T {tail, 4 x bias, so the CMFB outruns the first stage's swing in CM current} 3100 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=MCTF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 630 0 1 {name=l147 lab=ctf}
 C {lab_pin.sym} 3020 690 0 1 {name=l148 lab=vss}
@@ -322,13 +322,13 @@ C {lab_pin.sym} 3020 1770 0 1 {name=l184 lab=vss}
 C {lab_pin.sym} 2980 1740 0 0 {name=l185 lab=pd}
 C {lab_pin.sym} 3020 1740 0 1 {name=l186 lab=vss}
 T {sink gates low in power-down} 3100 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1860 0 0 {name=MCSA l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1860 0 0 {name=MCSA l=0.13u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1830 0 1 {name=l187 lab=dp}
 C {lab_pin.sym} 3020 1890 0 1 {name=l188 lab=csf}
 C {lab_pin.sym} 2980 1860 0 0 {name=l189 lab=ncm}
 C {lab_pin.sym} 3020 1860 0 1 {name=l190 lab=vss}
-T {controlled sink, about 40 uA} 3100 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1980 0 0 {name=MCSB l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {controlled sink, about 80 uA, half the CMFB's range} 3100 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1980 0 0 {name=MCSB l=0.13u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1950 0 1 {name=l191 lab=dn}
 C {lab_pin.sym} 3020 2010 0 1 {name=l192 lab=csf}
 C {lab_pin.sym} 2980 1980 0 0 {name=l193 lab=ncm}
