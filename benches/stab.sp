@@ -129,8 +129,12 @@ ij3   0 ramp dc 0 ac 0
 
 .control
 set noaskquit
+
+* logic high level, read from an operating point before the runs
+op
 let vhi = v(vddd)
 set vhi = "$&vhi"
+destroy $curplot
 
 * results kept in shell variables, because every ac run opens a new plot
 set pm_dm = 1000
