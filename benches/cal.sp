@@ -67,6 +67,9 @@ echo "t_ready = $&t_ready" >> cal_keys.txt
 echo "settled_start = $&settled" >> cal_keys.txt
 echo "settled_stop = $&t_tones" >> cal_keys.txt
 echo "record_stop = $&t_stop" >> cal_keys.txt
+* the ADC holds its sample as clk starts to fall, once a period
+echo "sample_period = 31.25e-9" >> cal_keys.txt
+echo "sample_phase = 15.625e-9" >> cal_keys.txt
 echo "setting_db = 0" >> cal_keys.txt
 echo "tone01 = 0.2e6" >> cal_keys.txt
 echo "tone02 = 1.0e6" >> cal_keys.txt

@@ -199,6 +199,22 @@ def settle_time(t, v, start, final, tolerance=0.01):
     return times[min(last + 1, len(times) - 1)]
 
 
+def sample_points(t, v, start, stop, period, phase):
+    """The output at the ADC's sampling instants phase + k * period that lie
+    in [start, stop]."""
+    t, v = check_record(t, v)
+    if period <= 0:
+        raise RecordError("the sampling period must be positive")
+    first = math.ceil((start - phase) / period)
+    last = math.floor((stop - phase) / period)
+    if last - first < 1:
+        raise RecordError("fewer than two sampling instants in the window")
+    instants = phase + period * np.arange(first, last + 1)
+    if instants[0] < t[0] or instants[-1] > t[-1]:
+        raise RecordError("sampling instants lie outside the record")
+    return instants, np.interp(instants, t, v)
+
+
 # ------------------------------------------------------------------
 # bench entry points
 # ------------------------------------------------------------------
@@ -217,13 +233,18 @@ def run_cal(folder):
     ts, vs = load_record(f"{folder}/cal_in.txt")
 
     # wake-up: enable to ready and the output within 1% of its settled value
+    # The output is judged where the ADC samples it. The reset of the ADC's
+    # hold capacitors kicks the output in every hold phase, and that kick has
+    # decayed by the next sampling instant.
     enable, ready = keys["t_enable"], keys["t_ready"]
     hold_start, hold_stop = keys["settled_start"], keys["settled_stop"]
-    window = (t >= hold_start) & (t <= hold_stop)
-    if np.count_nonzero(window) < 10:
-        raise RecordError("too few points in the settled window")
-    final = float(np.mean(v[window]))
-    settled = settle_time(t[t <= hold_stop], v[t <= hold_stop], enable, final)
+    period, phase = keys["sample_period"], keys["sample_phase"]
+    _, held = sample_points(t, v, hold_start, hold_stop, period, phase)
+    if len(held) < 10:
+        raise RecordError("too few samples in the settled window")
+    final = float(np.mean(held))
+    instants, samples = sample_points(t, v, enable, hold_stop, period, phase)
+    settled = settle_time(instants, samples, enable, final)
     wake = max(ready, settled) - enable
     print(f"wake_us = {wake * 1e6:.3f}")
     print(f"dc_final_mv = {final * 1e3:.3f}")

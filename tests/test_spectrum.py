@@ -192,3 +192,80 @@ def test_keys_with_garbled_line_fail(tmp_path):
     path.write_text("t_enable = 5e-7\nready at 7us\n")
     with pytest.raises(spectrum.RecordError):
         spectrum.load_keys(str(path))
+
+
+# ------------------------------------------------------------------
+# settling at the ADC's sampling instants
+# ------------------------------------------------------------------
+
+PERIOD = 31.25e-9
+PHASE = 15.625e-9
+
+
+def kicked_tail(kick_at):
+    """A 5% tail on 0.1 V plus a 20% kick, 4 ns wide, once a clock period,
+    starting kick_at after each period's start."""
+    t = np.arange(0, 20e-6, 0.25e-9)
+    v = 0.1 * (1 + 0.05 * np.exp(-t / 3e-6))
+    inside = (np.mod(t, PERIOD) >= kick_at) & (np.mod(t, PERIOD) < kick_at + 4e-9)
+    v[inside] -= 0.02
+    return t, v
+
+
+def test_sample_points_fall_on_the_phase():
+    t = np.arange(0, 1e-6, 1e-10)
+    instants, values = spectrum.sample_points(t, t, 0.0, 1e-6, PERIOD, PHASE)
+    assert instants[0] == pytest.approx(PHASE)
+    assert np.allclose(np.diff(instants), PERIOD, rtol=0, atol=1e-15)
+    assert np.allclose(values, instants, rtol=0, atol=1e-15)
+
+
+def test_kick_between_samples_is_not_judged():
+    t, v = kicked_tail(kick_at=20e-9)
+    instants, samples = spectrum.sample_points(t, v, 0.0, 20e-6, PERIOD, PHASE)
+    settled = spectrum.settle_time(instants, samples, 0.0, 0.1)
+    assert settled == pytest.approx(3e-6 * math.log(5), abs=PERIOD)
+
+
+def test_kick_at_the_sampling_instant_is_judged():
+    t, v = kicked_tail(kick_at=14e-9)
+    instants, samples = spectrum.sample_points(t, v, 0.0, 20e-6, PERIOD, PHASE)
+    assert spectrum.settle_time(instants, samples, 0.0, 0.1) > 19e-6
+
+
+def test_raw_record_sees_the_kick():
+    t, v = kicked_tail(kick_at=20e-9)
+    assert spectrum.settle_time(t, v, 0.0, 0.1) > 19e-6
+
+
+@pytest.mark.parametrize("period, phase", [(2 * PERIOD, PHASE), (PERIOD, PHASE + 8e-9)])
+def test_wrong_period_or_phase_moves_the_samples(period, phase):
+    t, v = kicked_tail(kick_at=20e-9)
+    instants, samples = spectrum.sample_points(t, v, 0.0, 20e-6, period, phase)
+    right, _ = spectrum.sample_points(t, v, 0.0, 20e-6, PERIOD, PHASE)
+    assert len(instants) != len(right) or not np.allclose(instants, right, rtol=0, atol=1e-12)
+    if period == PERIOD:
+        assert spectrum.settle_time(instants, samples, 0.0, 0.1) > 19e-6
+
+
+def test_sample_points_outside_the_record_fail():
+    t = np.arange(0, 1e-6, 1e-10)
+    with pytest.raises(spectrum.RecordError):
+        spectrum.sample_points(t, t, 0.0, 2e-6, PERIOD, PHASE)
+
+
+@pytest.mark.parametrize("period", [0.0, -PERIOD])
+def test_sample_points_bad_period_fails(period):
+    t = np.arange(0, 1e-6, 1e-10)
+    with pytest.raises(spectrum.RecordError):
+        spectrum.sample_points(t, t, 0.0, 1e-6, period, PHASE)
+
+
+def test_cal_without_sampling_keys_fails(tmp_path):
+    t = np.arange(0, 25e-6, 1e-9)
+    np.savetxt(tmp_path / "cal_out.txt", np.column_stack((t, 0.1 + 0 * t)))
+    np.savetxt(tmp_path / "cal_in.txt", np.column_stack((t, 0.1 + 0 * t)))
+    (tmp_path / "cal_keys.txt").write_text(
+        "t_enable = 5e-7\nt_ready = 7e-6\nsettled_start = 12e-6\n"
+        "settled_stop = 13e-6\nrecord_stop = 24e-6\nsetting_db = 0\n")
+    assert spectrum.main(["spectrum.py", "cal", str(tmp_path)]) == 1
