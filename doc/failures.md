@@ -1,6 +1,6 @@
 # Vigla design failures
 
-Each failure met while designing the first circuit is kept here with its cause and fix.
+Each failure met while designing the circuit is kept here with its cause and fix. Notes 1 to 22 come from the first circuit, and notes 23 onward from closing the corners and drawing the OTA.
 
 ## 1 Gain switches at the virtual ground
 
@@ -24,7 +24,7 @@ With a current-source feed-forward path, low outputs turned the first stages off
 
 ## 6 A second common-mode state
 
-A transient started from an operating point that had not converged fell into a common-mode limit cycle at ss_cold (outputs swinging 0.4 to 0.95 V). Wake-up from power-down settles correctly at all three corners. A larger copy of the first-stage load current made it worse, so the cause is still open. Benches that start from an operating point with the OTAs on set `rshunt=1e12`, which lets Newton converge, and the stability bench checks the output common mode before it prints.
+A transient started from an operating point that had not converged fell into a common-mode limit cycle at ss_cold (outputs swinging 0.4 to 0.95 V). Wake-up from power-down settles correctly at all three corners. A larger copy of the first-stage load current made it worse, so the cause is still open. Benches that start from an operating point with the OTAs on set `rshunt=1e12`, which lets Newton converge, and the stability bench checks the output common mode before it prints. The cycle was later reproduced as a circuit fault (note 23).
 
 ## 7 OTA loop probe
 
@@ -76,7 +76,7 @@ With the replica window at exactly 4*pi*R*C, the calibrated cutoff at tt came ou
 
 ## 19 Operating point of the whole core
 
-With the OTAs on from time zero, the operating point of the whole core fails in some runs, and ngspice's transient fallback then stops with "timestep too small". In the last sign-off run this hit the noise and gain benches at ss_cold and 2 of 10 gain mismatch samples at tt, with the trouble reported at the power-on reset's reference node or at an input. The reference converges alone, and node sets and other solver options did not cure it in the whole core. The cal, im3 and pd benches start in power-down and do not see it. It is still open; the likely fix is a harness that wakes the core from power-down in each search step.
+With the OTAs on from time zero, the operating point of the whole core fails in some runs, and ngspice's transient fallback then stops with "timestep too small". In the last sign-off run this hit the noise and gain benches at ss_cold and 2 of 10 gain mismatch samples at tt, with the trouble reported at the power-on reset's reference node or at an input. The reference converges alone, and node sets and other solver options did not cure it in the whole core. The cal, im3 and pd benches start in power-down and do not see it. The core harness now starts every search step in power-down, where Newton converges, and wakes the core as the logic does (note 27).
 
 ## 20 Floating cap units at the operating point
 
@@ -89,3 +89,55 @@ The ten-tone source of the cal bench lost its plus signs, because a `+` at the s
 ## 22 Logic build
 
 vlnggen named the library `.so` when it was given only SystemVerilog sources, so the top file is passed to it as a `.v` link.
+
+## 23 Common-mode relaxation cycle after a supply dip
+
+With the filter enabled at ss_cold, a dip of vdda to 0.3 V for 2 us left the output common mode cycling between about 0.40 and 0.96 V with a period near 3.5 us, and the differential output moved by 30% with it. OTA2's output common mode reaches its own input through C2. Pulled low, the first-stage tail starves (0.13 to 0.18 V across it at ss_cold), the self-biased load turns the PMOS common source off, and the feed-forward tail, a copy of the load current, falls with it. Pulled high, the input pair enters triode and turns the common source hard on. In both directions the first stage moves the pull-up by more than the CMFB's whole range, which is its tail current times its mirrors into the output sinks. The CMFB tail (MCT) and the controlled sinks (MCSA, MCSB) were doubled, and the dip now recovers at tt, ss_cold and ff_hot. With the outputs released from vdda at ss_cold the cycle still starts. Re-centring the CMFB brought the cycle back, and a ratio of feed-forward copy to common-source mirror closer to each other (MPR 4.6 um) did not cure it in one trial. The output common mode now sits 29 mV (ss_cold) to 54 mV (tt) below vcm. The case stays open on the pending list.
+
+## 24 Recovery and stability deck mistakes
+
+`optran 1 1 1 1n 0 0` is an ngspice error that voids the run, and `optran 1 1 1 0 0 0` switches the fallback off cleanly. An enable pulse at 1 ns turned the reference window into a wake-up. A string test (`$rail eq low`) silently took the else branch and left the supply dip on in the hold cases. The stability bench read `v(vddd)` before any analysis and lost its figures at tt and ff_hot. Each was fixed in the deck.
+
+## 25 Duplicate source name
+
+The ADC reset sources in the core harness were named vrst, as the replica reset is, and ngspice stopped with "device already exists", so the gain and noise benches gave no value at any corner. They are now varst and varstb.
+
+## 26 DC value at time zero
+
+A PWL source with a DC value uses that value for the transient's operating point, so the replica search started with the core on. The DC values are set with `alter` only after the search.
+
+## 27 Silent transient fallback
+
+When Newton fails, ngspice falls back to a transient operating point, which can leave a node floating or a latch undecided. Every bench now sets `optran` so that the fallback is off and a failed operating point stops the run. The logs show gmin stepping and no transient operating point.
+
+## 28 Bias leakage around the footer
+
+The bias cell's clamps and start-up device returned to vss, so the off K = 4 branch leaked 0.13 uA at ff_hot around its footer. They now return to the footer node, and the cell draws 0.055 uA there. The footer node then floated in power-down and Newton failed at ss_cold in the bias bench, which now carries the same 1e11 Ohm shunt as the other benches.
+
+## 29 Truncation tolerance with XSPICE
+
+ngspice sets trtol to 1 whenever XSPICE devices are present, which cost the cal and im3 benches 1.6 times more time points. They set xtrtol to 7, the usual default.
+
+## 30 Power-down stacks under wide devices
+
+A wide header over a wide PMOS at Vsg near 0 leaves the middle node within about 20 mV of vdda, so the stack gives little. At ff_hot each OTA still leaks about 250 nA (the 60 um header 83 nA, each common source 63 nA) and rep_amp about 200 nA. The analog macro meets its 2 uA limit at ff_hot, but the 1 uA goal is not met.
+
+## 31 ADC reset kick and the wake-up measure
+
+Once the ADC load reset its hold capacitors in every hold phase, the filter output carried a kick of -17/+7 mV on a 99 mV level in every cycle, and a settling test on the raw record never came within 1% (wake-up read 12.985 us at tt). The kick has decayed by the next sampling instant. The wake-up is now judged on the output at the ADC's sampling instants.
+
+## 32 Resistors missing in LVS
+
+Magic writes its GDS without EXTBlock over rppd, so the kit's deck saw no resistor and counted the OTA's output resistors as shorts. layout/extblock.py adds the layer over the resistor bodies after Magic.
+
+## 33 Output resistor shorted by its own wire
+
+For a single-segment resistor, the wire from its lower end rose over its own upper head and shorted ROP and RON. The wire now rises beside the segment. The planted layout fault puts the slip back.
+
+## 34 Loop margins at ss_cold
+
+Each `ac` solves the operating point again from the last one. At ss_cold that failed, fell back to a transient operating point off the common mode and gave a wrong margin. The loop bench now sets a nodeset near the operating point.
+
+## 35 Coupling between differential tracks
+
+The first drawing lost 7 deg of margin at ss_cold (58.8 deg against 66.9 deg on the schematic). Adjacent channel tracks of one differential pair coupled by about 35 fF, which counts twice in differential mode. Wider gaps around the differential tracks and short local buses per group bring it to 65.0 deg.
