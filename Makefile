@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp crossings clean
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings clean
 
 all: netlist rtl layout
 
@@ -71,11 +71,21 @@ $(BENCHES): all
 
 # whole macro on a 20 us supply ramp with en tied high, outside CI
 ramp: all
-	signoff sim benches/outside_ci.toml ramp --corner $(CORNER)
+	signoff sim benches/outside_ci.toml ramp --corner $(CORNER) --out build/ramp
+
+# power-on reset alone on 1 ms and 10 us ramps, outside CI
+por-ramp: all
+	signoff sim benches/outside_ci.toml por_ramp --corner tt,ss_cold,ff_hot \
+	  -j 3 --out build/por_ramp
+
+# rep_amp and StrongARM offsets, 20 fixed-seed mismatch samples, outside CI
+offsets: all
+	signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 \
+	  -j 4 --out build/offsets
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high
-CROSSING_BENCHES := stab bias gain
+CROSSING_BENCHES := stab bias gain recovery
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
