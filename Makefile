@@ -87,9 +87,12 @@ offsets: all
 CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high
 CROSSING_BENCHES := stab bias gain recovery
 
+CROSSING_FLAGS   ?=
+CROSSING_CORES   ?= 4
+
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  -j 4 --out build/crossings > build/crossings.log 2>&1; \
+	  $(CROSSING_FLAGS) -j $(CROSSING_CORES) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
 
 # sign-off and tests
