@@ -145,8 +145,11 @@ Each was run as the shortest simulation that shows it.
 3 Runs outside CI
 =================
 
-The runs below were made outside CI while the cells were designed. Their
-decks were written for the design work and are not kept in the project.
+Each run below is a make target over decks kept in the project, outside
+CI. The runs of the first circuit whose decks were not kept (por on 1 ms
+and 10 us ramps at five corners with 20 seeds, replica and comparator
+offsets with 20 seeds, the five-step search of the replica alone, the logic
+in Icarus and Verilator) are no longer cited.
 
 .. list-table::
    :header-rows: 1
@@ -156,34 +159,122 @@ decks were written for the design work and are not kept in the project.
      - Run
      - Result
    * - R1, DR6
-     - por alone on 1 ms and 10 us ramps at tt, ss_cold, ff_hot and at
-       ss -40 C with bcs passives and ff 125 C with wcs passives; 20
-       mismatch seeds per corner on the 1 ms ramp; the reference forced
-       dead at seven corners.
-     - Release at 1.005 to 1.016 V on the 1 ms ramp, 1.0 to 1.6 us after
-       the crossing. Seeds from 0.951 to 1.055 V. A dead reference never
-       released por_n. A brown-out to 0.8 V for 20 us re-asserted it.
+     - por alone on a 1 ms and a 10 us supply ramp, ``make por-ramp``
+       (tt, ss_cold, ff_hot).
+     - Release on the 1 ms ramp at 1.0159, 1.0104 and 1.0053 V, 1.04,
+       0.97 and 1.37 us after the threshold. On the 10 us ramp the release
+       comes at full supply, 15.6, 17.8 and 15.0 us after the ramp's start
+       (3.7 us after the crossing at ff_hot, not looked into). No mismatch
+       seeds were run.
    * - R2
-     - rep_amp and StrongARM offsets, 20 mismatch seeds each at tt; the
-       five-step search of the replica alone at tt, ss_cold, ff_hot and 6
-       seeds at tt.
-     - Offset sigma 0.34 mV (rep_amp) and 0.75 mV (comparator), so
-       3 sigma of twice the first combined with the second is 3.0 mV,
-       exactly the budget. The search found the ideal code at all three
-       corners and in 5 of 6 seeds, one LSB high in the sixth.
-   * - R5, DR8
-     - vigla_ctrl in Icarus and in Verilator with 8 random initial states:
-       64 search targets, en falling mid-search, 40 runt-low and 40
-       runt-high pulses of 0.1 ns near the clock edge, illegal state and
-       bit index.
-     - No failure. Wake-up takes exactly 210 cycles. Each runt passed as a
-       whole power-down or wake-up or not at all. The gated clock had no
-       edge in 300 power-down cycles. Illegal codes went to power-down.
+     - rep_amp and StrongARM input offsets, ``make offsets`` (tt, 20
+       fixed-seed samples).
+     - The run was stopped after 11 samples. rep_amp ranged from -0.56 to
+       +0.47 mV in 11 samples and the StrongARM from -0.53 to +1.47 mV in
+       7. In sample 2 the comparator never switched across its +-5 mV
+       ramp, and the cause was not found. No sigma is claimed.
    * - R1, DR6
      - The whole macro with its logic on a 20 us supply ramp from 0 V with
-       en tied to vddd, at tt (`make ramp`, bench ramp of the
-       configuration kept outside CI). The run used the intermediate
-       replica window, 1.8% under 4*pi*R.
+       en tied to vddd, at tt (``make ramp``), run with the first circuit
+       and an earlier replica window. It was not rerun after the changes of
+       section 4.
      - por_n released at 22.8 us, with vddd already at 1.2 V. ready rose at
-       29.4 us with code 16, the code that the cal bench found at tt with
-       the same replica window. ss_cold and ff_hot were not run.
+       29.4 us with the code that the cal bench found at tt with the same
+       window. ss_cold and ff_hot were not run.
+   * - Crossings
+     - Each block's shortest bench (stab, bias, gain with its replica
+       search, recovery) at slow -40 C 1.08 V with bcs passives, fast
+       125 C 1.08 V with wcs passives, slow 125 C 1.08 V and fast -40 C
+       1.32 V (``make crossings``).
+     - CROSSINGS_RESULT
+
+4 Review of the first circuit
+=============================
+
+The first circuit was read as netlists and run on clean clones. Each fault
+below was shown by a run or a reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The filter alone, enabled, with vdda dipping to 0.3 V for 2 us, did
+       not recover at ss_cold. Its output common mode cycled between 0.44
+       and 0.94 V with a period near 4 us.
+     - serious
+     - The CMFB tail and the controlled output sinks were doubled, so the
+       CMFB's range exceeds the pull-up change that the first stage causes.
+       The dip now recovers at every corner. With the outputs released from
+       vdda at ss_cold the cycle still starts, and this case stays open
+       (design failure 23).
+     - Row recovery (project's own), recovery bench: outputs released from
+       vss and from vdda and a supply dip, each within 1% of the
+       undisturbed output, at every corner.
+   * - F2
+     - IM3 at ss_cold was -58.06 dBc against -60, with OTA2's loop gain at
+       1 MHz at 39.5 dB.
+     - serious
+     - The same CMFB change. A filter-only two-tone deck at ss_cold read
+       -57.3 dBc before and -79.6 dBc after it; that deck is not kept.
+     - Rows im3 and im3_stretch, im3 bench.
+   * - F3
+     - The ADC load's hold capacitors kept their last sample, so the OTA
+       never supplied a sampling charge.
+     - serious
+     - Each hold capacitor is returned to the common mode through kit
+       transmission gates in every hold phase, 2 ns clear of the sampling
+       edges. The wake-up is judged at the ADC's sampling instants, because
+       the reset kick has decayed by then (design failure 31).
+     - stab, im3 and cal benches with the new load; tests of the sampled
+       settling in tests/test_spectrum.py.
+   * - F4
+     - The powerdown row counted the logic's cells and interface buffers.
+     - serious
+     - The pd bench places vigla_core and the logic side by side. ipd_ua is
+       vdda, the core's own vddd, and the current into inp, inn and vref.
+       The whole macro is printed beside it as ipd_macro_ua. The bias
+       cell's clamps now return to its footer node (design failure 28).
+     - Row powerdown, pd bench. The 1 uA goal at ff_hot is not met.
+   * - F5
+     - The gain and bias benches reached their operating point only
+       through ngspice's transient fallback.
+     - serious
+     - Every bench switches the fallback off with optran, so a failed
+       operating point stops the run. The replica search starts each step
+       in power-down and wakes as the logic does.
+     - The logs of every bench; rows noise, step6 to step18 at every corner
+       and step_mismatch with 10 samples.
+   * - F6
+     - Stability was shown at code 16 and 0 dB only.
+     - serious
+     - The stab bench takes each OTA's DM and CM loop at codes 0, 16 and 31,
+       at 0 and 18 dB, with the ADC switch open and closed, and rep_amp's
+       loop at codes 0 and 31.
+     - Rows stability_dm and stability_cm, stab bench; row
+       ota_stability_dm on the drawn OTA, loop bench.
+   * - F7
+     - Four schematics were written by scripts, one of them into a path
+       outside the project.
+     - minor
+     - The writers were removed. The schematics are the sources and are
+       edited as schematics.
+     - None needed.
+   * - F8
+     - cap_array's binary banks were single instances with m=2 to 16, which
+       share one mismatch draw.
+     - minor
+     - Every unit is its own instance, 31 units and the fixed part per
+       array.
+     - Rows cutoff_mismatch and step_mismatch.
+   * - F9
+     - Runs that the documents cited had no kept decks.
+     - minor
+     - Kept decks with make targets (por-ramp, offsets, ramp, crossings),
+       section 3.
+     - Section 3.
