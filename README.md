@@ -65,7 +65,7 @@ The macro has the ports below. Digital pins swing between vss and vddd.
 
 ## 4 Running it
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (0.3.0), xschem, ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, and the sign-off tool `signoff`. signoff judges every row of the specification over the corners and mismatch samples. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (0.3.0), xschem, ngspice 45 with d_cosim, Verilator, Magic, KLayout with its Python module, netgen, Python 3 with NumPy and pytest, and the sign-off tool `signoff`. signoff judges every row of the specification over the corners and mismatch samples, and runs DRC, LVS and extraction of the drawn OTA. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
 
 The main job, the calibration bench of the whole macro at the typical corner:
 
@@ -75,18 +75,29 @@ The tests and the whole sign-off, as CI runs them from a fresh clone:
 
     bash .ci/run
 
-`make netlist` netlists the xschem cells into `build/xschem`, `make rtl` builds the logic for d_cosim, and `make BENCH CORNER=c` runs one bench (cal, im3, noise, gain, pd, stab, bias) at one corner.
+`make netlist` netlists the xschem cells into `build/xschem`, `make layout` draws the OTA into `build/layout`, `make rtl` builds the logic for d_cosim, and `make BENCH CORNER=c` runs one bench (cal, im3, noise, gain, pd, stab, bias) at one corner. `make test` runs the FFT tests and `signoff run` on both configurations, signoff/ota.toml (the drawn OTA alone) and signoff/vigla.toml (the whole filter).
+
+The runs below are kept outside CI, and the design review records their results.
+
+| Target | Run |
+|---|---|
+| `make crossings` | stab, bias, gain and recovery at the four crossings of the ranges (benches/crossings.toml) |
+| `make por-ramp` | por alone on 1 ms and 10 us supply ramps at tt, ss_cold and ff_hot |
+| `make offsets` | rep_amp and StrongARM input offsets, 20 fixed-seed samples at tt |
+| `make ramp` | the whole macro on a 20 us supply ramp with en tied high |
+| `make plot` | renews doc/ota_layout.png from the drawn OTA |
 
 ## 5 Layout
 
 ```
 cells/        xschem leaf cells (ota, bias, vcm_gen, gain_array, cap_array,
-              rep_amp, rep_array, strongarm, por); cells/gen writes ota.sch
+              rep_amp, rep_array, strongarm, por)
+layout/       Magic Tcl script of the OTA, EXTBlock pass, layout picture
 spice/        hand-written levels: biquad, tune, vigla_core, vigla
 rtl/          vigla_ctrl and its d_cosim wrapper
-benches/      ngspice decks and their fixtures
-scripts/      spectrum.py, the FFT figures of the cal and im3 benches
-tests/        tests of spectrum.py
-signoff/      configuration, locked limits copy, pending list
-doc/          design review table, design failures
+benches/      ngspice decks, fixtures, configurations kept outside CI
+scripts/      spectrum.py, the FFT and settling figures of the cal and im3 benches
+tests/        tests of spectrum.py; planted faults in tests/faults
+signoff/      configurations, locked limits copies, pending list
+doc/          design review, design failures, layout picture
 ```
