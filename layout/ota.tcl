@@ -12,7 +12,7 @@
 set devices {
     MT    nmos   60      0.25    12       bias     {tail  ibias tf}
     MB    nmos   2.5     0.25    1        bias     {ibias ibias nbs}
-    MCT   nmos   5       0.25    1        bias     {ctail ibias ctf}
+    MCT   nmos   10      0.25    2        bias     {ctail ibias ctf}
     MTF   nmos   10      0.13    2        foot1    {tf    pdn   vss}
     MBF   nmos   1       0.13    1        foot1    {nbs   pdn   vss}
     MBPD  nmos   1       0.13    1        foot1    {ibias pd    vss}
@@ -31,8 +31,8 @@ set devices {
     MC1   nmos   10      0.5     2        cmpair   {pa    cms   ctail}
     MC2   nmos   10      0.5     2        cmpair   {pb    vcm   ctail}
     MND   nmos   2       0.13    1        sink     {ncm   ncm   ndf}
-    MCSA  nmos   6.5     0.13    1        sink     {dp    ncm   csf}
-    MCSB  nmos   6.5     0.13    1        sink     {dn    ncm   csf}
+    MCSA  nmos   13      0.13    2        sink     {dp    ncm   csf}
+    MCSB  nmos   13      0.13    2        sink     {dn    ncm   csf}
     MCTF  nmos   1       0.13    1        foot3    {ctf   pdn   vss}
     MNDF  nmos   1       0.13    1        foot3    {ndf   pdn   vss}
     MNPD  nmos   1       0.13    1        foot3    {ncm   pd    vss}
