@@ -104,11 +104,11 @@ ij2n 0 outn dc 0 ac 0
 .nodeset v(xfilter.o1p)={vdd/2} v(xfilter.o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 + v(xfilter.xota1.o1a)={0.47*vdd} v(xfilter.xota1.o1b)={0.47*vdd} v(xfilter.xota1.gl)={0.47*vdd}
 + v(xfilter.xota1.hp)={vdd-0.015} v(xfilter.xota1.dp)={vdd/2} v(xfilter.xota1.dn)={vdd/2}
-+ v(xfilter.xota1.fa)={0.56*vdd} v(xfilter.xota1.fb)={0.56*vdd} v(xfilter.xota1.nf)={0.55*vdd}
++ v(xfilter.xota1.fa)={0.55*vdd} v(xfilter.xota1.fb)={0.55*vdd} v(xfilter.xota1.nf)={0.55*vdd}
 + v(xfilter.xota1.tail)={0.135*vdd} v(xfilter.xota1.fts)={0.135*vdd} v(xfilter.xota1.cms)={vdd/2}
 + v(xfilter.xota2.o1a)={0.47*vdd} v(xfilter.xota2.o1b)={0.47*vdd} v(xfilter.xota2.gl)={0.47*vdd}
 + v(xfilter.xota2.hp)={vdd-0.015} v(xfilter.xota2.dp)={vdd/2} v(xfilter.xota2.dn)={vdd/2}
-+ v(xfilter.xota2.fa)={0.56*vdd} v(xfilter.xota2.fb)={0.56*vdd} v(xfilter.xota2.nf)={0.55*vdd}
++ v(xfilter.xota2.fa)={0.55*vdd} v(xfilter.xota2.fb)={0.55*vdd} v(xfilter.xota2.nf)={0.55*vdd}
 + v(xfilter.xota2.tail)={0.135*vdd} v(xfilter.xota2.fts)={0.135*vdd} v(xfilter.xota2.cms)={vdd/2}
 
 .control
