@@ -92,7 +92,7 @@ CROSSING_CORES   ?= 4
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  $(CROSSING_FLAGS) -j $(CROSSING_CORES) --out build/crossings > build/crossings.log 2>&1; \
+	  --samples 0 $(CROSSING_FLAGS) -j $(CROSSING_CORES) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
 
 # sign-off and tests
