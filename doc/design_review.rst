@@ -186,7 +186,14 @@ in Icarus and Verilator) are no longer cited.
        search, recovery) at slow -40 C 1.08 V with bcs passives, fast
        125 C 1.08 V with wcs passives, slow 125 C 1.08 V and fast -40 C
        1.32 V (``make crossings``).
-     - CROSSINGS_RESULT
+     - On the schematic (``make crossings CROSSING_FLAGS=--schematic
+       CROSSING_CORES=2``). Gain steps, bias start-up (21 to 48 ns) and CM
+       margins (at least 67.0 deg) met at all four. The least DM margin was
+       54.5 deg at slow -40 C with bcs passives, under the 55 deg limit.
+       Recovery missed at slow -40 C with bcs passives (123%) and at slow
+       125 C (21.9%, the vdda-start case; its dip case 2.2%), and met at
+       the two fast crossings. Both misses are on the pending list. The
+       calibrated codes were not collected from this run.
 
 4 Review of the first circuit
 =============================
