@@ -141,3 +141,7 @@ Each `ac` solves the operating point again from the last one. At ss_cold that fa
 ## 35 Coupling between differential tracks
 
 The first drawing lost 7 deg of margin at ss_cold (58.8 deg against 66.9 deg on the schematic). Adjacent channel tracks of one differential pair coupled by about 35 fF, which counts twice in differential mode. Wider gaps around the differential tracks and short local buses per group bring it to 65.0 deg.
+
+## 36 Stale nodeset in the loop bench
+
+After the CMFB tail and the output sinks were doubled, the loop bench found no operating point at ss_cold, because its nodeset still held the voltages of the earlier sizes. The nodeset now holds the new operating point (tail and fts at 0.135 of vdd, the feed-forward gates at 0.55 of vdd).
