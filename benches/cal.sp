@@ -11,22 +11,23 @@ xdut vdda vddd 0 inp inn outp outn clk vref en g0 g1
 * timing
 * The DC input is held 13 us past enable, so a slow tail after ready shows.
 * The tones then settle for 1 us, to below 2e-4 of the DC step, before the
-* 10 us record.
-.param supply_start=1 t_ramp=1u clk_run=1 g0v=0 g1v=0 t_en=0.5u t_tones=13.5u t_stop=24.5u
+* 5 us record.
+.param supply_start=1 t_ramp=1u clk_run=1 g0v=0 g1v=0 t_en=0.5u t_tones=13.5u t_stop=19.5u
 .csparam t_en=t_en t_tones=t_tones t_stop=t_stop
 .param dc_in=0.1 tone=0.02
 
-* mixer voltage: DC, then ten tones on 0.1 MHz bins with Schroeder phases
+* mixer voltage: DC, then eight tones on 0.2 MHz bins with Schroeder phases
 bsig sigd 0 v = time < {t_tones} ? {dc_in} : {tone} * (
-+ sin(2*pi*0.2e6*time + 0.314) + sin(2*pi*1.0e6*time + 1.257) +
-+ sin(2*pi*1.7e6*time + 2.827) + sin(2*pi*1.8e6*time + 5.027) +
-+ sin(2*pi*1.9e6*time + 7.854) + sin(2*pi*2.0e6*time + 11.310) +
-+ sin(2*pi*2.1e6*time + 15.394) + sin(2*pi*2.2e6*time + 20.106) +
-+ sin(2*pi*2.3e6*time + 25.447) + sin(2*pi*8.0e6*time + 31.416))
++ sin(2*pi*0.2e6*time + 0.393) + sin(2*pi*1.0e6*time + 1.571) +
++ sin(2*pi*1.6e6*time + 3.534) + sin(2*pi*1.8e6*time + 6.283) +
++ sin(2*pi*2.0e6*time + 9.817) + sin(2*pi*2.2e6*time + 14.137) +
++ sin(2*pi*2.4e6*time + 19.242) + sin(2*pi*8.0e6*time + 25.133))
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
-.options method=gear reltol=1e-4 rshunt=1e11
+* reltol is the default 1e-3 here. The ADC's sampling and reset edges set
+* the time step, and 1e-4 doubles the run for no change in the figures.
+.options method=gear reltol=1e-3 rshunt=1e11
 .save v(outp) v(outn) v(sigd) v(ready) i(vdda) i(vddd) v(vdda) v(vddd)
 + v(code0) v(code1) v(code2) v(code3) v(code4)
 
@@ -71,15 +72,14 @@ echo "record_stop = $&t_stop" >> cal_keys.txt
 echo "sample_period = 31.25e-9" >> cal_keys.txt
 echo "sample_phase = 15.625e-9" >> cal_keys.txt
 echo "setting_db = 0" >> cal_keys.txt
+echo "bin_hz = 0.2e6" >> cal_keys.txt
 echo "tone01 = 0.2e6" >> cal_keys.txt
 echo "tone02 = 1.0e6" >> cal_keys.txt
-echo "tone03 = 1.7e6" >> cal_keys.txt
+echo "tone03 = 1.6e6" >> cal_keys.txt
 echo "tone04 = 1.8e6" >> cal_keys.txt
-echo "tone05 = 1.9e6" >> cal_keys.txt
-echo "tone06 = 2.0e6" >> cal_keys.txt
-echo "tone07 = 2.1e6" >> cal_keys.txt
-echo "tone08 = 2.2e6" >> cal_keys.txt
-echo "tone09 = 2.3e6" >> cal_keys.txt
-echo "tone10 = 8.0e6" >> cal_keys.txt
+echo "tone05 = 2.0e6" >> cal_keys.txt
+echo "tone06 = 2.2e6" >> cal_keys.txt
+echo "tone07 = 2.4e6" >> cal_keys.txt
+echo "tone08 = 8.0e6" >> cal_keys.txt
 .endc
 .end

@@ -6,8 +6,9 @@
 
 Each bench writes its differential output with `wrdata` (time, value) and a
 small key = value file with its timing. The records are resampled onto a
-uniform grid that spans a whole number of 0.1 MHz periods, so every tone falls
-on a bin and no window is needed.
+uniform grid that spans a whole number of periods of the record's bin (0.1 MHz
+for IM3, named by the deck for the cal multitone), so every tone falls on a
+bin and no window is needed.
 """
 
 import math
@@ -102,10 +103,10 @@ def tone_amplitudes(signal, frequencies, bin_hz=BIN_HZ):
     return np.array(result)
 
 
-def coherent_window(keys):
-    """Record window: the last 1/BIN_HZ before stop."""
+def coherent_window(keys, bin_hz=BIN_HZ):
+    """Record window: the last 1/bin_hz before stop."""
     stop = keys["record_stop"]
-    return stop - 1.0 / BIN_HZ, stop
+    return stop - 1.0 / bin_hz, stop
 
 
 # ------------------------------------------------------------------
@@ -250,11 +251,16 @@ def run_cal(folder):
     print(f"dc_final_mv = {final * 1e3:.3f}")
 
     # response from the multitone
+    # Its tones lie on a coarser bin than the IM3 record's, so the deck
+    # names it.
+    bin_hz = keys["bin_hz"]
+    if bin_hz < BIN_HZ:
+        raise RecordError(f"a bin of {bin_hz} Hz is finer than {BIN_HZ} Hz")
     frequencies = [keys[name] for name in sorted(keys) if name.startswith("tone")]
-    start, stop = coherent_window(keys)
+    start, stop = coherent_window(keys, bin_hz)
     output = uniform(t, v, start, stop)
     stimulus = uniform(ts, vs, start, stop)
-    gains = gains_db(output, stimulus, frequencies)
+    gains = gains_db(output, stimulus, frequencies, bin_hz)
     reference = gains[int(np.argmin(np.abs(np.array(frequencies) - 0.2e6)))]
     print(f"fc_mhz = {cutoff_hz(frequencies, gains, reference) / 1e6:.4f}")
     print(f"mask_margin_db = {mask_margin_db(frequencies, gains, keys['setting_db']):.3f}")

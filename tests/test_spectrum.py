@@ -269,3 +269,59 @@ def test_cal_without_sampling_keys_fails(tmp_path):
         "t_enable = 5e-7\nt_ready = 7e-6\nsettled_start = 12e-6\n"
         "settled_stop = 13e-6\nrecord_stop = 24e-6\nsetting_db = 0\n")
     assert spectrum.main(["spectrum.py", "cal", str(tmp_path)]) == 1
+
+
+# whole cal record on the multitone's own bin
+# ------------------------------------------------------------------
+
+CAL_TONES = [0.2e6, 1.0e6, 1.6e6, 1.8e6, 2.0e6, 2.2e6, 2.4e6, 8.0e6]
+CAL_KEYS = ("t_enable = 5e-7\nt_ready = 3e-6\nsettled_start = 12.5e-6\n"
+            "settled_stop = 13.5e-6\nrecord_stop = 19.5e-6\n"
+            "sample_period = 31.25e-9\nsample_phase = 15.625e-9\n"
+            "setting_db = 0\n")
+
+
+def write_cal(folder, cutoff, tones=CAL_TONES, bin_line="bin_hz = 2e5\n"):
+    t = np.arange(0, 19.5e-6 + 0.5e-9, 1e-9)
+    tones_on = t >= 13.5e-6
+    stimulus = np.where(tones_on, 0.0, 0.1)
+    output = np.where(tones_on, 0.0, 0.1 * (1 - np.exp(-np.maximum(t - 0.5e-6, 0) / 1e-6)))
+    for i, frequency in enumerate(tones):
+        phase = 0.3 * i
+        gain = 10 ** (butterworth_db(frequency, cutoff) / 20)
+        stimulus += np.where(tones_on, 0.02 * np.cos(2 * math.pi * frequency * t + phase), 0)
+        output += np.where(tones_on, 0.02 * gain * np.cos(2 * math.pi * frequency * t + phase), 0)
+    np.savetxt(folder / "cal_out.txt", np.column_stack((t, output)))
+    np.savetxt(folder / "cal_in.txt", np.column_stack((t, stimulus)))
+    tone_lines = "".join(f"tone{i + 1:02d} = {f}\n" for i, f in enumerate(tones))
+    (folder / "cal_keys.txt").write_text(CAL_KEYS + bin_line + tone_lines)
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, _, value in
+            (line.partition("=") for line in text.splitlines() if "=" in line)}
+
+
+@pytest.mark.parametrize("cutoff", [1.9e6, 2.08e6])
+def test_cal_record_on_a_coarse_bin(tmp_path, capsys, cutoff):
+    write_cal(tmp_path, cutoff)
+    assert spectrum.main(["spectrum.py", "cal", str(tmp_path)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["fc_mhz"] == pytest.approx(cutoff / 1e6, rel=2e-3)
+    # ready at 2.5 us after enable; the 1 us tail reaches 1% after ln(100) us
+    assert printed["wake_us"] == pytest.approx(math.log(100), abs=0.05)
+
+
+def test_cal_tone_off_its_bin_fails(tmp_path):
+    write_cal(tmp_path, 2.0e6, tones=CAL_TONES[:-1] + [1.9e6])
+    assert spectrum.main(["spectrum.py", "cal", str(tmp_path)]) == 1
+
+
+def test_cal_without_its_bin_fails(tmp_path):
+    write_cal(tmp_path, 2.0e6, bin_line="")
+    assert spectrum.main(["spectrum.py", "cal", str(tmp_path)]) == 1
+
+
+def test_cal_bin_finer_than_the_grid_fails(tmp_path):
+    write_cal(tmp_path, 2.0e6, bin_line="bin_hz = 5e4\n")
+    assert spectrum.main(["spectrum.py", "cal", str(tmp_path)]) == 1
