@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings clean
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings flow clean
 
 all: netlist rtl layout
 
@@ -94,6 +94,28 @@ crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 $(CROSSING_FLAGS) -j $(CROSSING_CORES) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# logic through the stock OpenROAD flow, slow and fast corners
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_CORES   ?= 2
+FLOW_WORK    := build/flow
+FLOW_RESULTS := ihp-sg13g2/vigla_ctrl/base
+
+# The flow runs in a make of its own, so that variables given to this
+# one on the command line (CORNER) do not reach the platform scripts.
+flow:
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@cd $(FLOW_WORK) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	  make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  NUM_CORES=$(FLOW_CORES) > flow.log 2>&1 \
+	  || { tail -40 flow.log >&2; echo "flow failed, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+	@python3 scripts/flow_figures.py \
+	  --route-metrics $(FLOW_WORK)/logs/$(FLOW_RESULTS)/5_2_route.json \
+	  --slack         $(FLOW_WORK)/reports/$(FLOW_RESULTS)/6_corner_slack.rpt \
+	  --def           $(FLOW_WORK)/results/$(FLOW_RESULTS)/6_final.def \
+	  --liberty       $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  --netlist       spice/vigla.spice
 
 # sign-off and tests
 # every configuration in signoff/, each run whole even when another fails
