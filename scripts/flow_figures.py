@@ -121,9 +121,11 @@ def interface_cells(netlist_path, subcircuit="vigla_logic"):
         elif keyword == ".ends" and inside:
             break
         elif inside and keyword.startswith("x"):
-            master = [word for word in words[1:] if "=" not in word][-1]
-            if master.startswith("sg13g2_"):
-                cells[master] += 1
+            names = [word for word in words[1:] if "=" not in word]
+            if not names:
+                raise FlowReportError(f"{netlist_path}: instance without a subcircuit: {line}")
+            if names[-1].startswith("sg13g2_"):
+                cells[names[-1]] += 1
 
     if not inside:
         raise FlowReportError(f"{netlist_path}: no subcircuit {subcircuit}")
