@@ -85,6 +85,7 @@ def test_leakage_parts_and_unit():
     {"liberty": "cells_no_flop.lib"},
     {"liberty": "final.def"},
     {"netlist": "logic_no_subckt.spice"},
+    {"netlist": "logic_bare.spice"},
     {"netlist": "absent.spice"},
     {"slack": "absent.rpt"},
 ])
