@@ -96,7 +96,6 @@ crossings: all
 	  status=$$?; cat build/crossings.log; exit $$status
 
 # logic through the stock OpenROAD flow, slow and fast corners
-FLOW_HOME    ?= /opt/orfs/flow
 FLOW_CORES   ?= 2
 FLOW_WORK    := build/flow
 FLOW_RESULTS := ihp-sg13g2/vigla_ctrl/base
@@ -104,6 +103,7 @@ FLOW_RESULTS := ihp-sg13g2/vigla_ctrl/base
 # The flow runs in a make of its own, so that variables given to this
 # one on the command line (CORNER) do not reach the platform scripts.
 flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
 	@rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
 	@cd $(FLOW_WORK) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
