@@ -12,7 +12,8 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings clean
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings \
+        logic logic-build clean
 
 all: netlist rtl layout
 
@@ -64,6 +65,31 @@ build/rtl/vigla_ctrl.so: $(RTL_SOURCES)
 	  ngspice -n vlnggen -- --top-module vigla_ctrl_cosim --x-initial-edge \
 	  $(filter-out %_cosim.sv,$(RTL_SOURCES:%=$(CURDIR)/%)) vigla_ctrl.v
 	test -f $@
+
+# logic bench in Verilator around the model, reset test in Icarus
+LOGIC_BENCH := build/logic/vigla_ctrl_tb/Vvigla_ctrl_tb
+LOGIC_RESET := build/logic/vigla_ctrl_reset_tb.vvp
+
+logic-build: $(LOGIC_BENCH) $(LOGIC_RESET)
+
+# Runts on en can fall on a clock edge, where the bench's phase delay is
+# zero, so Verilator keeps #0 scheduling (--sched-zero-delay).
+$(LOGIC_BENCH): benches/logic/vigla_ctrl_tb.sv rtl/vigla_clock_gate.sv rtl/vigla_ctrl.sv \
+                model/vigla_filter.sv
+	rm -rf build/logic/vigla_ctrl_tb
+	mkdir -p build/logic
+	verilator --binary --timing --sched-zero-delay -j 2 --timescale 1ns/1ps \
+	  --top-module vigla_ctrl_tb -Mdir build/logic/vigla_ctrl_tb $^ \
+	  > build/logic/verilator.log 2>&1 || { tail -30 build/logic/verilator.log >&2; exit 1; }
+
+$(LOGIC_RESET): benches/logic/vigla_ctrl_reset_tb.sv rtl/vigla_clock_gate.sv rtl/vigla_ctrl.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $^ > build/logic/iverilog.log 2>&1 \
+	  || { cat build/logic/iverilog.log >&2; rm -f $@; exit 1; }
+
+logic: logic-build
+	$(LOGIC_BENCH)
+	vvp -n $(LOGIC_RESET)
 
 # benches, one corner while designing
 $(BENCHES): all
