@@ -204,8 +204,19 @@ module vigla_ctrl_tb;
   logic       checking;
   real        worst_error;
 
-  always @(posedge dut.gated_clk)
+  real        gated_rise;
+  real        scramble_time;
+
+  always @(posedge dut.gated_clk) begin
     gated_edges++;
+    gated_rise = $realtime;
+  end
+
+  // a gated pulse must be a whole clock high phase
+  always @(negedge dut.gated_clk)
+    if (checking && $realtime - scramble_time > CLOCK_NS
+        && ($realtime - gated_rise < CLOCK_NS / 2.0 - 0.002 || clk))
+      fail($sformatf("runt of %.3f ns on the gated clock", $realtime - gated_rise));
 
   always @(posedge en)
     en_seen = 1'b1;
@@ -309,7 +320,8 @@ module vigla_ctrl_tb;
   // Registers take random values as the supply comes up, and por_n falls
   // with them, so that the asynchronous reset acts at once as in silicon.
   task automatic scramble();
-    por_n = 1'b1;
+    scramble_time = $realtime;
+    por_n         = 1'b1;
     force dut.state                      = 3'($urandom);
     force dut.count                      = 5'($urandom);
     force dut.bit_index                  = 3'($urandom);
@@ -499,6 +511,8 @@ module vigla_ctrl_tb;
     cmp              = 1'b0;
     por_n            = 1'b0;
     worst_error      = 0.0;
+    gated_rise       = 0.0;
+    scramble_time    = 0.0;
     checking         = 1'b1;
 
     // first supply-up holds por_n while the cutoffs are read
