@@ -199,7 +199,6 @@ module vigla_ctrl_tb;
   int         gated_edges_seen;
   int         cycles_awake;
   logic       was_ready;
-  logic       was_pd;
   logic [4:0] ready_code;
   logic       checking;
   real        worst_error;
@@ -274,7 +273,6 @@ module vigla_ctrl_tb;
 
     gated_edges_seen = gated_edges;
     was_ready        = ready;
-    was_pd           = pd;
     ready_code       = code;
   endfunction
 
@@ -380,7 +378,7 @@ module vigla_ctrl_tb;
       end
   endtask
 
-  // en dropped after every cycle count of a wake-up
+  // en dropped after every cycle count of a wake-up, for 1 to 8 cycles
   int dropped [7];
   int dropped_step [7][5];
 
@@ -398,7 +396,7 @@ module vigla_ctrl_tb;
           dropped_step[int'(dut.state)][int'(dut.bit_index)]++;
       end
       en = 1'b0;
-      cycles(8);
+      cycles(1 + delay % 8);
       wake();
       sleep();
     end
@@ -499,7 +497,6 @@ module vigla_ctrl_tb;
     gated_edges_seen = 0;
     cycles_awake     = 0;
     was_ready        = 1'b0;
-    was_pd           = 1'b1;
     ready_code       = 5'd16;
     decision         = 1'b0;
     fc_scale         = 0.0;
