@@ -2,7 +2,9 @@
 // vigla_ctrl_tb.sv -- self-checking testbench of vigla_ctrl
 // ------------------------------------------------------------------
 
-module vigla_ctrl_tb;
+module vigla_ctrl_tb #(
+  parameter int SEED = 1
+);
 
   // ----------------------------------------------------------------
   // Timing and limits
@@ -16,7 +18,6 @@ module vigla_ctrl_tb;
   localparam real FC_TOLERANCE  = 0.05;
   localparam real REPLICA_FIXED = 37.7;    // fixed part of rep_array, in units
   localparam real DECISION_NS   = 2.0;
-  localparam int  SEED          = 1;
   localparam int  MAX_REPORTS   = 40;
   localparam real TIME_LIMIT_NS = 2.0e7;
 
