@@ -35,7 +35,7 @@ build/xschem:
 # resistors, so extblock.py adds it afterwards.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ota.gds
+layout: build/layout/ota.gds build/layout/ota_extracted.spice
 
 build/layout/ota.gds: layout/ota.tcl layout/extblock.py
 	rm -rf build/layout
@@ -44,6 +44,14 @@ build/layout/ota.gds: layout/ota.tcl layout/extblock.py
 	  || { tail -20 build/magic.log; exit 1; }
 	test -f build/layout/ota.gds || { tail -20 build/magic.log; exit 1; }
 	python3 layout/extblock.py $@
+
+# netlist of the drawn OTA for the filter's benches
+build/layout/ota_extracted.spice: build/layout/ota.gds layout/extract.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/extract.tcl > extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	grep -q '^\.subckt ota vdda vss inp inn outp outn vcm ibias pd pdn$$' $@ \
+	  || { echo "no ota subckt with the schematic's ports in $@"; rm -f $@; exit 1; }
 
 # picture of the layout for the documents, committed
 plot: build/layout/ota.gds

@@ -7,7 +7,8 @@
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
-.options method=gear reltol=1e-4 rshunt=1e11
+* reltol is left at ngspice's default of 1e-3 to shorten the search.
+.options method=gear reltol=1e-3 rshunt=1e11
 
 .control
 * gain settings, each kept in a shell variable for the same reason

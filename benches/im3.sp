@@ -19,8 +19,8 @@ bsig sigd 0 v = {tone} * (sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time + 1.0))
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
-* reltol is the default 1e-3 here. The ADC's sampling and reset edges set
-* the time step, and 1e-4 doubles the run for no change in the figures.
+* reltol is left at ngspice's default of 1e-3. The ADC's sampling and
+* reset edges set the time step, and 1e-4 took 1.8 times as long.
 .options method=gear reltol=1e-3 rshunt=1e11
 .save v(outp) v(outn) v(ready) v(vddd)
 

@@ -19,7 +19,8 @@ xlogic vddd 0 clk en cmp por_n c0 c1 c2 c3 c4 pd pd_tune rst_rep strobe
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
-.options method=gear reltol=1e-4 rshunt=1e11
+* reltol is left at ngspice's default of 1e-3 to shorten the run.
+.options method=gear reltol=1e-3 rshunt=1e11
 .save i(vdda) i(vdddc) i(vddd) i(vmp) i(vmn) i(vref_src) v(ready) v(pd)
 
 .control

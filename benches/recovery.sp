@@ -83,7 +83,8 @@ xhhn  outn hh vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8 m=1
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt.
-.options method=gear reltol=1e-4 rshunt=1e11
+* reltol is left at ngspice's default of 1e-3 to shorten the run.
+.options method=gear reltol=1e-3 rshunt=1e11
 .save v(outp) v(outn)
 
 .control

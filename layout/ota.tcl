@@ -685,6 +685,17 @@ foreach net $ports {
     incr index
 }
 
+# ---------------------------------------------------------------- probed nets
+# The stability bench breaks the loops at dp and dn, and the loop bench
+# sets a nodeset on the others. Labels keep their names in any extraction.
+foreach net {dp dn o1a o1b gl hp fa fb nf tail fts cms} {
+    set h [expr {$track_h($net) / 2.0}]
+    set x $track_x($net)
+    box values [snap $x] [snap [expr {$track_y($net) - $h}]] [snap [expr {$x + 1.0}]] \
+        [snap [expr {$track_y($net) + $h}]]
+    label $net c metal4
+}
+
 # ---------------------------------------------------------------- output
 select top cell
 puts "ota: [llength $terminals] terminals, [llength $order] tracks, bbox [box values]"
