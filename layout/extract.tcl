@@ -13,6 +13,13 @@ load ota
 select top cell
 expand
 
+# Extracted through its hierarchy, Magic gives a finger the diffusion
+# area of the whole strip it sits in, so the cell is flattened first.
+cellname rename ota ota_drawn
+flatten ota
+load ota
+select top cell
+
 # labels of probed inner nets come back from GDS as ports
 foreach net {dp dn o1a o1b gl hp fa fb nf tail fts cms} {
     findlabel $net

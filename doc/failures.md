@@ -145,3 +145,13 @@ The first drawing lost 7 deg of margin at ss_cold (58.8 deg against 66.9 deg on 
 ## 36 Stale nodeset in the loop bench
 
 After the CMFB tail and the output sinks were doubled, the loop bench found no operating point at ss_cold, because its nodeset still held the voltages of the earlier sizes. The nodeset now holds the new operating point (tail and fts at 0.135 of vdd, the feed-forward gates at 0.55 of vdd).
+
+## 37 Sign-off longer than CI's time limit
+
+The landing of the drawn OTA did not finish CI within its two hours. cal (24.5 us of the whole macro, run at three corners and six mismatch samples) and im3 (17.5 us, three corners) took 26 and 20 minutes a run alone and about twice as long with eight runs sharing the machine's eight cores and 8 MB of cache. The filter's benches simulated the OTA as signoff extracts it, with every finger a device of its own: 241 transistors an OTA against 48 once parallel fingers are merged, and 781 in the whole macro. Every transient ran at reltol 1e-4. The ADC's sampling and reset edges set the time step, about 60 points a clock period.
+
+The filter's benches now simulate the project's own extraction of the same layout (layout/extract.tcl, fingers merged), which signoff matches against the schematic before use. Every transient bench runs at ngspice's default reltol of 1e-3, and the cal multitone lies on 0.2 MHz bins with a 5 us record (19.5 us in all). At tt with other runs beside it, cal went from 51 to 17 minutes (reltol alone: 51 to 29), im3 from over 45 to 15, gain from 11.5 to 3.3, noise from 11 to 5, pd from 19 to 6.4, bias from 19 to 6.1, recovery from over 15 to 5.2 and stab from 22 to 9.3. cal at tt gave the same code (13), 2.0197 against 2.0198 MHz and 0.978 against 0.985 dB of mask margin at reltol 1e-4 and 1e-3.
+
+## 38 Junction areas in a hierarchical extraction
+
+The first own extraction of the OTA read its GDS with the PCells as subcells. Magic then gave some fingers the diffusion area of a whole strip (980 um² of drain on one input device, none on its neighbour), which cost the OTA a fifth of its unity-gain frequency in open loop (198 against 250 MHz) and moved the calibrated code at tt from 13 to 11 (2.099 MHz). layout/extract.tcl now flattens the cell before extraction. Against the schematic OTA in the same open-loop bench, the flattened extraction gives the same DC gain (57.3 dB) and output common mode (0.544 V) and 250 against 287 MHz of unity-gain frequency. In that bench signoff's own extraction, which signoff/ota.toml simulates, gave 69.1 dB, 0.538 V and a 33 uV differential offset with no mismatch; the cause of that difference was not found.
