@@ -12,7 +12,8 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings clean
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings \
+        model model-sweeps clean
 
 all: netlist rtl layout
 
@@ -94,6 +95,19 @@ crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 $(CROSSING_FLAGS) -j $(CROSSING_CORES) --out build/crossings > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status
+
+# real-number model: block runs and the cutoff against vigla_core at one
+# corner, then the sweeps that only the model carries, outside CI
+MODEL_RUN := build/model_$(CORNER)/spec/model/$(CORNER)
+
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
+
+$(MODEL_RUN)/model_params.svh:
+	$(MAKE) model CORNER=$(CORNER)
+
+model-sweeps: $(MODEL_RUN)/model_params.svh
+	python3 scripts/model_sweeps.py $(MODEL_RUN) build/model_sweeps_$(CORNER)
 
 # sign-off and tests
 # every configuration in signoff/, each run whole even when another fails
