@@ -207,6 +207,19 @@ def block_parameters(logs, temperature):
     }, {"c_map_dev_pct": deviation, "ota2_static_gain": static_gain}
 
 
+def check_core(core, parameters):
+    """The core's operating point must sit on the common mode and give the
+    0 dB gain, within 150 mV and 1 dB. The CMFB sits about 55 mV below vcm
+    at tt."""
+    expected_db = 20 * math.log10(parameters["R3"] / (1e3 + parameters["R_IN_0DB"]))
+    if abs(core["core_output_cm_offset"]) > 0.15:
+        raise BenchError(f"core output common mode is {core['core_output_cm_offset']:.3f} V "
+                         "off vcm, operating point not trusted")
+    if abs(core["core_gain_db"] - expected_db) > 1.0:
+        raise BenchError(f"core gain at 200 kHz is {core['core_gain_db']:.2f} dB against "
+                         f"{expected_db:.2f} dB, operating point not trusted")
+
+
 # ------------------------------------------------------------------
 # model runs
 # ------------------------------------------------------------------
@@ -309,7 +322,9 @@ def main():
     logs = {name: run_deck(name, root, folder, header, netlist) for name in DECKS}
 
     parameters, extra = block_parameters(logs, temperature)
-    core = parse_figures(logs["core"], ["core_cutoff_hz", "core_gain_db"])
+    core = parse_figures(logs["core"], ["core_cutoff_hz", "core_gain_db",
+                                        "core_output_cm_offset"])
+    check_core(core, parameters)
 
     # Noise is left out of the cutoff run, because the 5 mV tones would
     # carry it into their gains. The parameters file keeps it on for others.

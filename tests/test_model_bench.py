@@ -172,3 +172,29 @@ def test_cutoff_tones_lie_on_the_bin_and_span_the_cutoff():
     assert min(frequencies[1:]) <= 0.8 * 1.93e6
     assert max(frequencies) >= 1.25 * 1.93e6
     assert all(abs(f / 100e3 - round(f / 100e3)) < 1e-9 for f in frequencies)
+
+
+# ------------------------------------------------------------------
+# core operating point
+# ------------------------------------------------------------------
+
+PARAMETERS = {"R3": 32.14e3, "R_IN_0DB": 31.15e3}
+
+
+def test_core_on_its_common_mode_passes():
+    model_bench.check_core({"core_output_cm_offset": -0.004, "core_gain_db": -0.02},
+                           PARAMETERS)
+
+
+@pytest.mark.parametrize("offset", [0.2, -0.2])
+def test_core_off_its_common_mode_fails(offset):
+    with pytest.raises(BenchError):
+        model_bench.check_core({"core_output_cm_offset": offset, "core_gain_db": -0.02},
+                               PARAMETERS)
+
+
+@pytest.mark.parametrize("gain", [-7.73, 6.0])
+def test_core_with_a_wrong_gain_fails(gain):
+    with pytest.raises(BenchError):
+        model_bench.check_core({"core_output_cm_offset": 0.0, "core_gain_db": gain},
+                               PARAMETERS)

@@ -10,22 +10,11 @@
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
 .options method=gear reltol=1e-4 rshunt=1e11
 
-* A transient operating point landed off the common mode at ss_cold, as in
-* the loop bench, so both OTAs start near their operating point instead.
-.nodeset v(xdut.xfilter.o1p)={vdd/2} v(xdut.xfilter.o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xdut.xfilter.xota1.o1a)={0.47*vdd} v(xdut.xfilter.xota1.o1b)={0.47*vdd}
-+ v(xdut.xfilter.xota1.gl)={0.47*vdd} v(xdut.xfilter.xota1.hp)={vdd-0.015}
-+ v(xdut.xfilter.xota1.dp)={vdd/2} v(xdut.xfilter.xota1.dn)={vdd/2}
-+ v(xdut.xfilter.xota1.tail)={0.135*vdd} v(xdut.xfilter.xota1.cms)={vdd/2}
-+ v(xdut.xfilter.xota2.o1a)={0.47*vdd} v(xdut.xfilter.xota2.o1b)={0.47*vdd}
-+ v(xdut.xfilter.xota2.gl)={0.47*vdd} v(xdut.xfilter.xota2.hp)={vdd-0.015}
-+ v(xdut.xfilter.xota2.dp)={vdd/2} v(xdut.xfilter.xota2.dn)={vdd/2}
-+ v(xdut.xfilter.xota2.tail)={0.135*vdd} v(xdut.xfilter.xota2.cms)={vdd/2}
-
 .control
-* Newton only: the transient fallback is switched off, so a missing
-* operating point stops the run.
-optran 1 1 1 0 1u 0
+* The transient fallback stays on, because Newton, gmin and source stepping
+* found no operating point at ff_hot. Where the fallback lands off the
+* common mode, the script rejects the run by its output common mode and
+* its 200 kHz gain.
 
 * state after calibration at code 16: core on, replica off and out of reset
 let vh = @vddd[dc]

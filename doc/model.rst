@@ -1,0 +1,699 @@
+.. ------------------------------------------------------------------
+.. model.rst -- real-number model of the biquad and its results
+.. ------------------------------------------------------------------
+
+================================
+Vigla real-number filter model
+================================
+
+1 Model
+=======
+
+``model/vigla_filter.sv`` is a real-number SystemVerilog model of the
+Tow-Thomas biquad. It works on differential voltages with the element values
+of one side, and it integrates four states with a fixed forward-Euler step of
+10 ps (timescale 1ns/1ps): the voltages across C1 and C2, and the internal
+state of each OTA. It compiles in Verilator 5 with ``--timing`` and in Icarus
+Verilog 13 (``-g2012``). Icarus warns that ``fc_hz`` is a real variable
+driven from ``always_comb``, and runs more than 100 times slower than
+Verilator, so the benches use Verilator.
+
+Each OTA is a single pole with output compression. Its state follows
+``du/dt = 2 pi fp (-A0 (vx + vn) - u)`` and its output is
+``v = u - k3 u^3``, held below the turning point of the cubic so that the
+output saturates. The virtual grounds follow from the states, ``vx1 = v1 - q1``
+and ``vx2 = vout - q2``, and the node equations are
+
+* ``C1 dq1/dt = -[(vin - vx1)/(Rs + Rin) + (-vout - vx1)/R3 + q1/RQ]``
+* ``C2 dq2/dt = -(v1 - vx2)/R2``
+
+with C1 = C2 = C_FIXED + code * C_UNIT. The crossed R3 appears as -vout.
+Every resistor except the mixer's carries a white noise source of
+sqrt(8kTR) differential, and each OTA an input noise source of OTA_NOISE. The
+sources draw from a seeded xorshift generator (NOISE_SEED), so a run repeats
+exactly. ``fc_hz`` is the -3 dB frequency against the 200 kHz gain of the
+small-signal response of these same equations, found by bisection, and it
+follows the code and gain inputs.
+
+The ports are those that the logic testbench instantiates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Port
+     - Type
+     - Description
+   * - vin
+     - real in
+     - differential input at the mixer, V
+   * - gain
+     - logic [1:0]
+     - {g1, g0}: 0, 6, 12, 18 dB
+   * - code
+     - logic [4:0]
+     - capacitor code
+   * - pd
+     - logic
+     - power-down, active high. The states are cleared and vout is 0
+   * - vout
+     - real out
+     - differential output, V. It stays 0 until START_NS after pd falls
+   * - fc_hz
+     - real out
+     - cutoff at the present code and gain, from the model's equations
+
+The parameters are listed below with their defaults. The model bench
+overrides every one that a block run gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 50
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - R_SOURCE
+     - 1 kOhm
+     - mixer resistance per side, noiseless
+   * - R_IN_0DB ... R_IN_18DB
+     - 31.0, 15.04, 7.04, 3.03 kOhm
+     - gain array with its switch, per setting
+   * - R2, R3, RQ
+     - 32, 32, 22.6 kOhm
+     - loop resistors, R3 and RQ with their dummy switches
+   * - C_FIXED, C_UNIT
+     - 1.79 pF, 48.25 fF
+     - capacitor map, C = C_FIXED + code * C_UNIT
+   * - OTA1_GAIN, OTA1_POLE_HZ
+     - 2000, 200 kHz
+     - OTA1 gain near DC and its pole
+   * - OTA2_GAIN, OTA2_POLE_HZ
+     - 2000, 200 kHz
+     - OTA2 gain near DC and its pole
+   * - OTA_CUBIC
+     - 0.1 /V^2
+     - output compression k3
+   * - NOISE_ON, OTA_NOISE, TEMP_C, NOISE_SEED
+     - 1, 5 nV/rtHz, 27 C, 1
+     - noise sources
+   * - START_NS
+     - 300 ns
+     - bias start after pd falls
+   * - STEP_NS
+     - 0.01
+     - integration step, ns
+
+2 Parameters from block runs
+============================
+
+The ``model`` bench of ``signoff/vigla.toml`` runs ``scripts/model_bench.py``
+at one corner. The script simulates the decks of ``benches/model`` through
+the header and netlist that signoff gives it, fits the parameters, builds the
+model testbench ``benches/model/model_tb.sv`` in Verilator and prints
+``fc_err_pct``. Every run is kept in the bench's folder. The decks are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 70
+
+   * - Deck
+     - Content and parameters
+   * - passives
+     - cap_array at all 32 codes (admittance at 2 MHz, vg at vdda/2), fitted
+       by least squares to C_FIXED and C_UNIT. gain_array at each setting,
+       and R2, R3 and RQ with their switches, from 10 mV across each
+   * - ota1
+     - OTA1 in the lossy integrator with C1, RQ and R2 at code 16. Gain from
+       its own pins at 1 kHz and 2 MHz gives OTA1_GAIN and OTA1_POLE_HZ
+   * - ota2
+     - OTA2 with C2, R3, the output wiring and the ADC load. Gain as for
+       OTA1, and a static transfer at 26 levels from which k3 is fitted over
+       0.4 V of differential output (odd terms, offset removed)
+   * - ota_noise
+     - one OTA with its own bias cell in a noiseless network, input-referred
+       noise at 500 kHz (OTA_NOISE)
+   * - wake
+     - bias, vcm_gen and both OTAs from an enable edge, until the OTA
+       currents are within 5% and vcm within 1% (START_NS)
+   * - core
+     - vigla_core in the gain bench's harness at code 16 and 0 dB, .ac at
+       200 points a decade, -3 dB against the 200 kHz gain
+
+The model's cutoff is taken from a transient of the model, not from its
+equations: 5 mV tones at 200 kHz and on every 0.1 MHz bin from 0.8 to 1.25
+times the ideal cutoff, a 10 us coherent record after 5 us, and the
+quadratic -3 dB fit of ``scripts/spectrum.py``. Noise is off in this run,
+because it would read into the tones' gains. ``tests/test_model_bench.py``
+holds the known answers of the fits.
+
+3 Agreement with the transistors
+================================
+
+The model's cutoff at code 16 and 0 dB is compared below with vigla_core's
+at the same corner. The limit is the specification's +-3%. These figures come
+from ``make model CORNER=c`` (``signoff sim signoff/vigla.toml model --corner
+c --samples 0``) with the drawn OTA extracted and the other cells as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 16 14
+
+   * - Corner
+     - Model, transient (MHz)
+     - Model, equations (MHz)
+     - Transistors (MHz)
+     - fc_err_pct
+   * - tt
+     - 1.9259
+     - 1.9279
+     - 1.9078
+     - +0.946
+   * - ff_hot
+     - 2.3041
+     - 2.3066
+     - 2.2706
+     - +1.476
+   * - ss_cold
+     - 1.6181
+     - 1.6181
+     - not measured
+     - none
+
+The core's operating point comes from ngspice's transient fallback at
+ff_hot, because Newton, gmin and source stepping find none there. The script
+accepts a core run only with its output common mode within 150 mV of vcm and
+its 200 kHz gain within 1 dB of R3/(Rs + Rin). The output common mode sat
+54 mV below vcm at tt and 95 mV below at ff_hot. At ss_cold the fallback
+lands on a state with a 200 kHz gain of -7.73 dB and a cutoff of 0.470 MHz,
+which the script rejects, so the bench fails there and the row stays on the
+pending list. A nodeset near the operating point, as in the loop bench, did
+not let Newton converge at ss_cold or ff_hot.
+
+The block figures behind these rows are listed below. The ss_cold column
+comes from a run whose block decks were the same and whose core deck was an
+earlier form. At ss_cold R3 reads 1.7 kOhm above R2, from the on-resistance
+of its dummy switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - ff_hot
+     - ss_cold
+   * - C_FIXED, C_UNIT (fF)
+     - 1790.9, 48.24
+     - 1613, 43.52
+     - 1969.0, 52.95
+   * - Capacitor map, largest deviation from the line
+     - 0.0002%
+     - 0.0003%
+     - 0.0003%
+   * - R2, R3, RQ (kOhm)
+     - 32.00, 32.14, 22.70
+     - 29.39, 29.42, 20.78
+     - 34.86, 36.60, 25.87
+   * - OTA1 gain, pole
+     - 388.7, 1.634 MHz
+     - 151.6, 3.006 MHz
+     - 2867, 221 kHz
+   * - OTA2 gain, pole
+     - 435.9, 1.570 MHz
+     - 161.3, 2.911 MHz
+     - 3226, 221 kHz
+   * - OTA_CUBIC (1/V^2)
+     - 0.306
+     - 4.61
+     - 0.375
+   * - OTA_NOISE (nV/rtHz)
+     - 7.58
+     - 9.13
+     - 6.91
+   * - START_NS
+     - 186.9
+     - 198.1
+     - 289.6
+
+4 Sweeps on the model
+=====================
+
+The runs below are too long for CI and are carried by the model alone, with
+the parameters that the model bench fitted at tt. ``make model-sweeps
+CORNER=tt`` writes them to ``build/model_sweeps_tt``. Every figure in this
+section comes from the model.
+
+4.1 Cutoff over the codes
+-------------------------
+
+The cutoff at 0 dB over all 32 codes is given below, from the model's
+equations and from a transient of the model. At tt the codes span 1.50 to
+2.76 MHz, and 2.0 MHz lies at code 14 (2.001 MHz). The transient reads
+0.1% below the equations at every code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 20 20
+
+   * - Code
+     - C (pF)
+     - fc, equations (MHz)
+     - fc, transient (MHz)
+   * - 0
+     - 1.7909
+     - 2.7601
+     - 2.7572
+   * - 1
+     - 1.8391
+     - 2.6876
+     - 2.6848
+   * - 2
+     - 1.8874
+     - 2.6188
+     - 2.6160
+   * - 3
+     - 1.9356
+     - 2.5534
+     - 2.5507
+   * - 4
+     - 1.9839
+     - 2.4912
+     - 2.4886
+   * - 5
+     - 2.0321
+     - 2.4320
+     - 2.4294
+   * - 6
+     - 2.0803
+     - 2.3756
+     - 2.3730
+   * - 7
+     - 2.1286
+     - 2.3216
+     - 2.3192
+   * - 8
+     - 2.1768
+     - 2.2701
+     - 2.2677
+   * - 9
+     - 2.2251
+     - 2.2208
+     - 2.2185
+   * - 10
+     - 2.2733
+     - 2.1737
+     - 2.1714
+   * - 11
+     - 2.3216
+     - 2.1284
+     - 2.1262
+   * - 12
+     - 2.3698
+     - 2.0851
+     - 2.0828
+   * - 13
+     - 2.4180
+     - 2.0434
+     - 2.0412
+   * - 14
+     - 2.4663
+     - 2.0034
+     - 2.0012
+   * - 15
+     - 2.5145
+     - 1.9649
+     - 1.9629
+   * - 16
+     - 2.5628
+     - 1.9279
+     - 1.9258
+   * - 17
+     - 2.6110
+     - 1.8923
+     - 1.8902
+   * - 18
+     - 2.6592
+     - 1.8579
+     - 1.8559
+   * - 19
+     - 2.7075
+     - 1.8248
+     - 1.8228
+   * - 20
+     - 2.7557
+     - 1.7928
+     - 1.7909
+   * - 21
+     - 2.8040
+     - 1.7619
+     - 1.7601
+   * - 22
+     - 2.8522
+     - 1.7321
+     - 1.7303
+   * - 23
+     - 2.9005
+     - 1.7033
+     - 1.7014
+   * - 24
+     - 2.9487
+     - 1.6754
+     - 1.6736
+   * - 25
+     - 2.9969
+     - 1.6484
+     - 1.6467
+   * - 26
+     - 3.0452
+     - 1.6223
+     - 1.6206
+   * - 27
+     - 3.0934
+     - 1.5970
+     - 1.5952
+   * - 28
+     - 3.1417
+     - 1.5725
+     - 1.5708
+   * - 29
+     - 3.1899
+     - 1.5487
+     - 1.5471
+   * - 30
+     - 3.2381
+     - 1.5256
+     - 1.5240
+   * - 31
+     - 3.2864
+     - 1.5032
+     - 1.5015
+
+4.2 IM3 against tone amplitude
+------------------------------
+
+Two tones at 0.8 and 0.9 MHz, each of the amplitude given, are applied at
+0 dB and code 16. After 10 us the output is recorded for 40 us, and IM3 is
+taken on each 10 us window on the 0.1 MHz bin. The first table has the noise
+off, as the transistor transients have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12
+
+   * - Tones (Vppd each)
+     - 0-10 us
+     - 10-20 us
+     - 20-30 us
+     - 30-40 us
+     - Worst (dBc)
+   * - 0.10
+     - -111.00
+     - -111.00
+     - -111.00
+     - -111.00
+     - -111.00
+   * - 0.20
+     - -98.74
+     - -98.74
+     - -98.74
+     - -98.74
+     - -98.74
+   * - 0.30
+     - -91.30
+     - -91.30
+     - -91.30
+     - -91.30
+     - -91.30
+   * - 0.40
+     - -85.71
+     - -85.71
+     - -85.71
+     - -85.71
+     - -85.71
+   * - 0.50
+     - -80.95
+     - -80.95
+     - -80.95
+     - -80.95
+     - -80.95
+   * - 0.60
+     - -76.42
+     - -76.42
+     - -76.42
+     - -76.42
+     - -76.42
+
+The noise-free figures rise by 12 to 13 dB for each doubling of the
+tones, as a cubic term gives. At 0.4 Vppd each the model reads -85.7 dBc.
+The im3 bench on transistors has given -79.26 dBc at ss_cold, and no
+transistor IM3 at tt has been recorded, so the model's IM3 has not been
+compared with the transistors at one corner. The cubic term is fitted to the
+static transfer of OTA2 alone, and the model has no other nonlinearity.
+
+With the noise on, the third-order bins hold the noise of the record and
+not the distortion, so these figures fall as the tones grow. The record is
+sampled every 2.5 ns, so the model's wideband noise, which extends to the
+OTAs' bandwidth, folds into the band. The model's noise density has not yet
+been compared with the noise bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12
+
+   * - Tones (Vppd each)
+     - 0-10 us
+     - 10-20 us
+     - 20-30 us
+     - 30-40 us
+     - Worst (dBc)
+   * - 0.10
+     - -65.76
+     - -62.59
+     - -59.53
+     - -60.02
+     - -59.53
+   * - 0.20
+     - -71.52
+     - -68.52
+     - -65.43
+     - -65.89
+     - -65.43
+   * - 0.30
+     - -74.32
+     - -71.74
+     - -68.57
+     - -69.00
+     - -68.57
+   * - 0.40
+     - -75.42
+     - -73.53
+     - -70.28
+     - -70.66
+     - -70.28
+   * - 0.50
+     - -75.13
+     - -74.06
+     - -70.82
+     - -71.19
+     - -70.82
+   * - 0.60
+     - -73.55
+     - -73.16
+     - -70.16
+     - -70.58
+     - -70.16
+
+4.3 Gain steps over the codes
+-----------------------------
+
+The steps at 200 kHz against the 0 dB setting are given below for every
+code. The specification's limit is 0.4 dB from nominal. The largest error
+is 0.0018 dB (18 dB step, code 31). The model holds the measured resistance
+of each gain setting and no mismatch, so this sweep shows the finite OTA
+gain and the code alone. The gain bench on transistors gave 5.999, 11.998
+and 17.998 dB at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 16 16 16
+
+   * - Code
+     - 0 dB gain (dB)
+     - 6 dB step (dB)
+     - 12 dB step (dB)
+     - 18 dB step (dB)
+   * - 0
+     - -0.0307
+     - 6.0004
+     - 11.9999
+     - 17.9999
+   * - 1
+     - -0.0307
+     - 6.0004
+     - 11.9999
+     - 17.9998
+   * - 2
+     - -0.0307
+     - 6.0004
+     - 11.9999
+     - 17.9998
+   * - 3
+     - -0.0308
+     - 6.0004
+     - 11.9999
+     - 17.9998
+   * - 4
+     - -0.0308
+     - 6.0004
+     - 11.9999
+     - 17.9997
+   * - 5
+     - -0.0308
+     - 6.0004
+     - 11.9998
+     - 17.9997
+   * - 6
+     - -0.0308
+     - 6.0004
+     - 11.9998
+     - 17.9997
+   * - 7
+     - -0.0309
+     - 6.0004
+     - 11.9998
+     - 17.9996
+   * - 8
+     - -0.0309
+     - 6.0004
+     - 11.9998
+     - 17.9996
+   * - 9
+     - -0.0309
+     - 6.0004
+     - 11.9998
+     - 17.9995
+   * - 10
+     - -0.0310
+     - 6.0003
+     - 11.9998
+     - 17.9995
+   * - 11
+     - -0.0310
+     - 6.0003
+     - 11.9997
+     - 17.9995
+   * - 12
+     - -0.0310
+     - 6.0003
+     - 11.9997
+     - 17.9994
+   * - 13
+     - -0.0311
+     - 6.0003
+     - 11.9997
+     - 17.9994
+   * - 14
+     - -0.0311
+     - 6.0003
+     - 11.9997
+     - 17.9993
+   * - 15
+     - -0.0312
+     - 6.0003
+     - 11.9997
+     - 17.9993
+   * - 16
+     - -0.0312
+     - 6.0003
+     - 11.9996
+     - 17.9992
+   * - 17
+     - -0.0313
+     - 6.0003
+     - 11.9996
+     - 17.9992
+   * - 18
+     - -0.0313
+     - 6.0003
+     - 11.9996
+     - 17.9991
+   * - 19
+     - -0.0314
+     - 6.0003
+     - 11.9996
+     - 17.9990
+   * - 20
+     - -0.0315
+     - 6.0003
+     - 11.9995
+     - 17.9990
+   * - 21
+     - -0.0315
+     - 6.0003
+     - 11.9995
+     - 17.9989
+   * - 22
+     - -0.0316
+     - 6.0003
+     - 11.9995
+     - 17.9989
+   * - 23
+     - -0.0317
+     - 6.0002
+     - 11.9995
+     - 17.9988
+   * - 24
+     - -0.0317
+     - 6.0002
+     - 11.9994
+     - 17.9987
+   * - 25
+     - -0.0318
+     - 6.0002
+     - 11.9994
+     - 17.9987
+   * - 26
+     - -0.0319
+     - 6.0002
+     - 11.9994
+     - 17.9986
+   * - 27
+     - -0.0320
+     - 6.0002
+     - 11.9993
+     - 17.9985
+   * - 28
+     - -0.0321
+     - 6.0002
+     - 11.9993
+     - 17.9985
+   * - 29
+     - -0.0322
+     - 6.0002
+     - 11.9993
+     - 17.9984
+   * - 30
+     - -0.0323
+     - 6.0002
+     - 11.9992
+     - 17.9983
+   * - 31
+     - -0.0324
+     - 6.0002
+     - 11.9992
+     - 17.9982
+
+5 Planted fault
+===============
+
+``tests/faults/c2_code_reversed.patch`` reverses the code bus on both C2
+arrays in the biquad, a bus-order slip. The block runs see no change, because
+each cap_array is correct, while the filter's C2 falls to one unit above its
+fixed part at code 16. At tt the patched bench printed a transistor cutoff of
+2.5732 MHz against the model's 1.9259 MHz, an fc_err_pct of -25.157, so the
+row model_cutoff fails. The unpatched bench printed +0.946. The fault was run
+at tt only, as a single-bench run with the patch applied to the working
+copy, and signoff's own fault stage was not run.
