@@ -187,9 +187,11 @@ ff_hot, because Newton, gmin and source stepping find none there. The script
 accepts a core run only with its output common mode within 150 mV of vcm and
 its 200 kHz gain within 1 dB of R3/(Rs + Rin). The output common mode sat
 54 mV below vcm at tt and 95 mV below at ff_hot. At ss_cold the fallback
-lands on a state with a 200 kHz gain of -7.73 dB and a cutoff of 0.470 MHz,
-which the script rejects, so the bench fails there and the row stays on the
-pending list. A nodeset near the operating point, as in the loop bench, did
+lands on a state whose output common mode is 7 mV below vcm, but whose
+200 kHz gain is -7.73 dB and whose cutoff is 0.470 MHz. The script rejects
+it, so the bench fails there and the row stays on the pending list. Whether
+this state is a wrong operating point or the circuit's own at ss_cold has
+not been found. A nodeset near the operating point, as in the loop bench, did
 not let Newton converge at ss_cold or ff_hot.
 
 The block figures behind these rows are listed below. The ss_cold column

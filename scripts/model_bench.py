@@ -2,9 +2,7 @@
 # ------------------------------------------------------------------
 # model_bench.py -- block runs, model parameters and model cutoff
 # ------------------------------------------------------------------
-"""Runs the block decks of benches/model at one corner, fits the parameters
-of the real-number model, simulates the model in Verilator and compares its
-cutoff with the transistor cutoff of vigla_core at the same code."""
+"""Command bench `model`: the model's cutoff against vigla_core's."""
 
 import math
 import os

@@ -2,9 +2,7 @@
 # ------------------------------------------------------------------
 # model_sweeps.py -- cutoff, IM3 and gain-step sweeps on the model
 # ------------------------------------------------------------------
-"""Runs the real-number model with the parameters that the model bench fitted
-at one corner: the cutoff at every code, IM3 against tone amplitude, and the
-gain steps at every code. Every figure here comes from the model."""
+"""Sweeps outside CI, on the model alone. Every figure comes from the model."""
 
 import math
 import os
