@@ -177,7 +177,7 @@ schematics.
      - 2.2706
      - +1.476
    * - ss_cold
-     - 1.6181
+     - not run
      - 1.6181
      - not measured
      - none
