@@ -189,9 +189,12 @@ its 200 kHz gain within 1 dB of R3/(Rs + Rin). The output common mode sat
 54 mV below vcm at tt and 95 mV below at ff_hot. At ss_cold the fallback
 lands on a state whose output common mode is 7 mV below vcm, but whose
 200 kHz gain is -7.73 dB and whose cutoff is 0.470 MHz. The script rejects
-it, so the bench fails there and the row stays on the pending list. Whether
-this state is a wrong operating point or the circuit's own at ss_cold has
-not been found. A nodeset near the operating point, as in the loop bench, did
+it, so the bench fails there and the row stays on the pending list. The gain
+bench at ss_cold, which solves its operating points after the replica
+search's transients, read 0.022 dB at 0 dB (code 4), so the state that the
+core deck finds is taken to be a wrong operating point. One attempt to wake
+the core by a 1.5 us transient at code 16 before the ac run, with Newton
+alone, found no operating point for the ac run. A nodeset near the operating point, as in the loop bench, did
 not let Newton converge at ss_cold or ff_hot.
 
 The block figures behind these rows are listed below. The ss_cold column
