@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
 .PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings \
-        flow logic logic-build clean
+        flow logic logic-build model model-sweeps clean
 
 all: netlist rtl layout
 
@@ -150,6 +150,19 @@ flow:
 	  --def           $(FLOW_WORK)/results/$(FLOW_RESULTS)/6_final.def \
 	  --liberty       $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 	  --netlist       spice/vigla.spice
+
+# real-number model: block runs and the cutoff against vigla_core at one
+# corner, then the sweeps that only the model carries, outside CI
+MODEL_RUN := build/model_$(CORNER)/spec/model/$(CORNER)
+
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
+
+$(MODEL_RUN)/model_params.svh:
+	$(MAKE) model CORNER=$(CORNER)
+
+model-sweeps: $(MODEL_RUN)/model_params.svh
+	python3 scripts/model_sweeps.py $(MODEL_RUN) build/model_sweeps_$(CORNER)
 
 # sign-off and tests
 # every configuration in signoff/, each run whole even when another fails

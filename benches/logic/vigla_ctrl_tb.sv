@@ -51,7 +51,9 @@ module vigla_ctrl_tb #(
     .ready   (ready)
   );
 
-  vigla_filter filter (
+  // Only the cutoff matters here, so the filter steps coarsely, still
+  // inside forward Euler's stable range, and carries no noise.
+  vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) filter (
     .vin   (vin),
     .gain  (gain),
     .code  (code),
@@ -61,7 +63,7 @@ module vigla_ctrl_tb #(
   );
 
   // A second instance, swept alone, gives the cutoff at every code.
-  vigla_filter probe (
+  vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) probe (
     .vin   (probe_vin),
     .gain  (probe_gain),
     .code  (probe_code),
