@@ -320,8 +320,11 @@ def main():
     logs = {name: run_deck(name, root, folder, header, netlist) for name in DECKS}
 
     parameters, extra = block_parameters(logs, temperature)
-    core = parse_figures(logs["core"], ["core_cutoff_hz", "core_gain_db",
+    core = parse_figures(logs["core"], ["code", "core_cutoff_hz", "core_gain_db",
                                         "core_output_cm_offset"])
+    code = int(round(core["code"]))
+    if not 0 <= code <= 31:
+        raise BenchError(f"the core's replica search ended at code {code}")
     check_core(core, parameters)
 
     # Noise is left out of the cutoff run, because the 5 mV tones would
@@ -330,13 +333,14 @@ def main():
     write_parameters(os.path.join(folder, "model_params_noise.svh"), parameters)
     binary = build_model(root, folder)
     fc_model, fc_equations, gain_db = model_cutoff(binary, folder,
-                                                   expected_cutoff(parameters, CODE))
+                                                   expected_cutoff(parameters, code), code)
 
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")
     print(f"c_map_dev_pct = {extra['c_map_dev_pct']:.4f}")
     print(f"ota2_static_gain = {extra['ota2_static_gain']:.6g}")
     print(f"model_gain_db = {gain_db:.4f}")
+    print(f"core_code = {code}")
     print(f"core_gain_db = {core['core_gain_db']:.4f}")
     print(f"fc_equations_mhz = {fc_equations / 1e6:.5f}")
     print(f"fc_model_mhz = {fc_model / 1e6:.5f}")

@@ -1,32 +1,25 @@
 * model core
 * ------------------------------------------------------------------
-* core.sp -- transistor cutoff of vigla_core at code 16 and 0 dB
+* core.sp -- transistor cutoff of vigla_core after a replica search
 * ------------------------------------------------------------------
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/core_harness.inc
+.include $ROOT/benches/replica_search.inc
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
-.options method=gear reltol=1e-4 rshunt=1e11
+* reltol is left at ngspice's default of 1e-3 to shorten the search.
+.options method=gear reltol=1e-3 rshunt=1e11
 
 .control
-* The transient fallback stays on, because Newton, gmin and source stepping
-* found no operating point at ff_hot. Where the fallback lands off the
-* common mode, the script rejects the run by its output common mode and
-* its 200 kHz gain.
+* The search wakes the core from power-down, as the gain bench does, so
+* Newton starts each operating point from the woken state. Its code is
+* the one that the model is held to.
 
-* state after calibration at code 16: core on, replica off and out of reset
-let vh = @vddd[dc]
-alter vpd dc = 0
-alter vpdt dc = $&vh
-alter vrst dc = 0
-alter vstb dc = 0
-alter vc4 dc = $&vh
-
-* output common mode, against vcm
-op
-let cm = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
+* output common mode against vcm, at the end of the search's last run
+let last = length(time) - 1
+let cm = (v(outp)[last] + v(outn)[last]) / 2 - v(xdut.vcm)[last]
 echo "core_output_cm_offset = $&cm"
 
 * response against the 200 kHz gain, 200 points a decade

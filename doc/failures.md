@@ -155,3 +155,7 @@ The filter's benches now simulate the project's own extraction of the same layou
 ## 38 Junction areas in a hierarchical extraction
 
 The first own extraction of the OTA read its GDS with the PCells as subcells. Magic then gave some fingers the diffusion area of a whole strip (980 um² of drain on one input device, none on its neighbour), which cost the OTA a fifth of its unity-gain frequency in open loop (198 against 250 MHz) and moved the calibrated code at tt from 13 to 11 (2.099 MHz). layout/extract.tcl now flattens the cell before extraction. Against the schematic OTA in the same open-loop bench, the flattened extraction gives the same DC gain (57.3 dB) and output common mode (0.544 V) and 250 against 287 MHz of unity-gain frequency. In that bench signoff's own extraction, which signoff/ota.toml simulates, gave 69.1 dB, 0.538 V and a 33 uV differential offset with no mismatch; the cause of that difference was not found.
+
+## 39 A comparator decision that follows the netlist
+
+With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The cause was not found in this work. The cutoff rows hold the outcome, and the case stays on the pending list.
