@@ -33,8 +33,9 @@ xpor  vddd 0 por_n por
 
 * In power-down the footer node of the bias floats on leakage alone, and
 * Newton failed on it at ss_cold without a shunt (1e11 Ohm per node).
-* reltol is left at ngspice's default of 1e-3 to shorten the run.
-.options method=gear reltol=1e-3 rshunt=1e11
+* At reltol 1e-3 the por's bias node stopped the run at ss_cold with
+* "timestep too small", so this bench keeps 1e-4.
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
 * Newton only, so a failed operating point stops the run

@@ -218,7 +218,10 @@ below was shown by a run or a reading.
      - The CMFB tail and the controlled output sinks were doubled, so the
        CMFB's range exceeds the pull-up change that the first stage causes.
        The dip now recovers at every corner. With the outputs released from
-       vdda at ss_cold the cycle still starts, and this case stays open
+       vdda at ss_cold the cycle still started on the schematic. In the
+       last clean-clone sign-off, on the OTA's own extraction at reltol
+       1e-3, every case recovered at every corner (0.491 % at ss_cold),
+       and whether the cycle has left the circuit is not established
        (design failure 23).
      - Row recovery (project's own), recovery bench: outputs released from
        vss and from vdda and a supply dip, each within 1% of the
@@ -228,7 +231,9 @@ below was shown by a run or a reading.
        1 MHz at 39.5 dB.
      - serious
      - The same CMFB change. A filter-only two-tone deck at ss_cold read
-       -57.3 dBc before and -79.6 dBc after it; that deck is not kept.
+       -57.3 dBc before and -79.6 dBc after it; that deck is not kept. The
+       last clean-clone sign-off reads -74.71 dBc at ss_cold but -55.14 dBc
+       at ff_hot (-56.88 dBc on the schematic), which is open.
      - Rows im3 and im3_stretch, im3 bench.
    * - F3
      - The ADC load's hold capacitors kept their last sample, so the OTA
@@ -256,7 +261,9 @@ below was shown by a run or a reading.
        operating point stops the run. The replica search starts each step
        in power-down and wakes as the logic does.
      - The logs of every bench; rows noise, step6 to step18 at every corner
-       and step_mismatch with 10 samples.
+       and step_mismatch with 10 samples. In the last clean-clone sign-off
+       the AC operating point after the search failed at ss_cold and in 3
+       of 10 samples, which is open.
    * - F6
      - Stability was shown at code 16 and 0 dB only.
      - serious

@@ -92,7 +92,7 @@ vlnggen named the library `.so` when it was given only SystemVerilog sources, so
 
 ## 23 Common-mode relaxation cycle after a supply dip
 
-With the filter enabled at ss_cold, a dip of vdda to 0.3 V for 2 us left the output common mode cycling between about 0.40 and 0.96 V with a period near 3.5 us, and the differential output moved by 30% with it. OTA2's output common mode reaches its own input through C2. Pulled low, the first-stage tail starves (0.13 to 0.18 V across it at ss_cold), the self-biased load turns the PMOS common source off, and the feed-forward tail, a copy of the load current, falls with it. Pulled high, the input pair enters triode and turns the common source hard on. In both directions the first stage moves the pull-up by more than the CMFB's whole range, which is its tail current times its mirrors into the output sinks. The CMFB tail (MCT) and the controlled sinks (MCSA, MCSB) were doubled, and the dip now recovers at tt, ss_cold and ff_hot. With the outputs released from vdda at ss_cold the cycle still starts. Re-centring the CMFB brought the cycle back, and a ratio of feed-forward copy to common-source mirror closer to each other (MPR 4.6 um) did not cure it in one trial. The output common mode now sits 29 mV (ss_cold) to 54 mV (tt) below vcm. The case stays open on the pending list.
+With the filter enabled at ss_cold, a dip of vdda to 0.3 V for 2 us left the output common mode cycling between about 0.40 and 0.96 V with a period near 3.5 us, and the differential output moved by 30% with it. OTA2's output common mode reaches its own input through C2. Pulled low, the first-stage tail starves (0.13 to 0.18 V across it at ss_cold), the self-biased load turns the PMOS common source off, and the feed-forward tail, a copy of the load current, falls with it. Pulled high, the input pair enters triode and turns the common source hard on. In both directions the first stage moves the pull-up by more than the CMFB's whole range, which is its tail current times its mirrors into the output sinks. The CMFB tail (MCT) and the controlled sinks (MCSA, MCSB) were doubled, and the dip now recovers at tt, ss_cold and ff_hot. With the outputs released from vdda at ss_cold the cycle still starts. Re-centring the CMFB brought the cycle back, and a ratio of feed-forward copy to common-source mirror closer to each other (MPR 4.6 um) did not cure it in one trial. The output common mode now sits 29 mV (ss_cold) to 54 mV (tt) below vcm. The case stays open on the pending list. In the clean-clone sign-off after the changes of section 37 (the project's own extraction of the OTA, reltol 1e-3), the vdda-start case recovered at every corner, to 0.491 % at ss_cold. Whether the cycle has left the circuit or only this run was not established.
 
 ## 24 Recovery and stability deck mistakes
 
@@ -150,7 +150,7 @@ After the CMFB tail and the output sinks were doubled, the loop bench found no o
 
 The landing of the drawn OTA did not finish CI within its two hours. cal (24.5 us of the whole macro, run at three corners and six mismatch samples) and im3 (17.5 us, three corners) took 26 and 20 minutes a run alone and about twice as long with eight runs sharing the machine's eight cores and 8 MB of cache. The filter's benches simulated the OTA as signoff extracts it, with every finger a device of its own: 241 transistors an OTA against 48 once parallel fingers are merged, and 781 in the whole macro. Every transient ran at reltol 1e-4. The ADC's sampling and reset edges set the time step, about 60 points a clock period.
 
-The filter's benches now simulate the project's own extraction of the same layout (layout/extract.tcl, fingers merged), which signoff matches against the schematic before use. Every transient bench runs at ngspice's default reltol of 1e-3, and the cal multitone lies on 0.2 MHz bins with a 5 us record (19.5 us in all). At tt with other runs beside it, cal went from 51 to 17 minutes (reltol alone: 51 to 29), im3 from over 45 to 15, gain from 11.5 to 3.3, noise from 11 to 5, pd from 19 to 6.4, bias from 19 to 6.1, recovery from over 15 to 5.2 and stab from 22 to 9.3. cal at tt gave the same code (13), 2.0197 against 2.0198 MHz and 0.978 against 0.985 dB of mask margin at reltol 1e-4 and 1e-3.
+The filter's benches now simulate the project's own extraction of the same layout (layout/extract.tcl, fingers merged), which signoff matches against the schematic before use. Every transient bench runs at ngspice's default reltol of 1e-3, and the cal multitone lies on 0.2 MHz bins with a 5 us record (19.5 us in all). At tt with other runs beside it, cal went from 51 to 17 minutes (reltol alone: 51 to 29), im3 from over 45 to 15, gain from 11.5 to 3.3, noise from 11 to 5, pd from 19 to 6.4, bias from 19 to 6.1, recovery from over 15 to 5.2 and stab from 22 to 9.3. cal at tt gave the same code (13), 2.0197 against 2.0198 MHz and 0.978 against 0.985 dB of mask margin at reltol 1e-4 and 1e-3. The bias bench is the exception: at 1e-3 its supply-ramp run stopped at ss_cold with "timestep too small" on the por's bias node, so it stays at 1e-4.
 
 ## 38 Junction areas in a hierarchical extraction
 
@@ -158,4 +158,4 @@ The first own extraction of the OTA read its GDS with the PCells as subcells. Ma
 
 ## 39 A comparator decision that follows the netlist
 
-With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The cause was not found in this work. The cutoff rows hold the outcome, and the case stays on the pending list.
+With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The same run with reltol 1e-4 decided 1, and the StrongARM alone at reltol 1e-3, fed from 1 kOhm sources, decided every input from -16 to +34 mV correctly, down to 2 mV of either sign. The comparator regenerates slowly (its decision comes 14 to 20 ns after the strobe, from a 1/1 um tail), so in the whole macro, whose time step the ADC's edges set, the solver's relative tolerance of 1e-3 is enough to turn a decision of a few millivolts. cal on the schematic at tt calibrated to code 11 (2.107 MHz) at reltol 1e-3. The fix is a comparator that decides within a few nanoseconds, which was not made in this work. The case stays on the pending list with the cutoff rows that it moves.
