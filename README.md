@@ -49,7 +49,7 @@ The cutoff rows depend on the comparator: at reltol 1e-3 in the whole macro the 
 
 ### 2.1 Run time
 
-The sign-off of the filter took 3026 s of its spec stage on 8 cores, and the whole of CI about an hour. The long runs are cal (12 to 17 minutes a run, nine runs with the mismatch samples) and im3 (15 minutes, three runs); gain runs 13 times at about 3 minutes, and every other bench takes 5 to 10 minutes a run. The whole-macro transients set the time: the ADC's sampling and reset edges hold the time step near 0.5 ns over 19.5 us (cal) and 17.5 us (im3). Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`.
+The filter's sign-off spent 3026 s in its spec stage and 501 s on its planted faults on 8 cores, and the whole of `bash .ci/run` took 60 minutes, against CI's aim of 30. In single-bench runs at tt with a few other runs beside them, cal took 12 to 17 minutes (it runs nine times with its mismatch samples), im3 15 minutes (three runs), gain about 3 minutes (13 runs), and every other bench 5 to 10 minutes; with eight runs on eight cores each run takes up to twice as long. The whole-macro transients set the time: the ADC's sampling and reset edges hold the time step near 0.5 ns over 19.5 us (cal) and 17.5 us (im3). Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`.
 
 ## 3 Ports
 
