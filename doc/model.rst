@@ -138,8 +138,9 @@ listed below.
      - bias, vcm_gen and both OTAs from an enable edge, until the OTA
        currents are within 5% and vcm within 1% (START_NS)
    * - core
-     - vigla_core in the gain bench's harness at code 16 and 0 dB, .ac at
-       200 points a decade, -3 dB against the 200 kHz gain
+     - vigla_core in the gain bench's harness after its five-step replica
+       search, at 0 dB, .ac at 200 points a decade, -3 dB against the
+       200 kHz gain
 
 The model's cutoff is taken from a transient of the model, not from its
 equations: 5 mV tones at 200 kHz and on every 0.1 MHz bin from 0.8 to 1.25
@@ -151,51 +152,45 @@ holds the known answers of the fits.
 3 Agreement with the transistors
 ================================
 
-The model's cutoff at code 16 and 0 dB is compared below with vigla_core's
-at the same corner. The limit is the specification's +-3%. These figures come
-from ``make model CORNER=c`` (``signoff sim signoff/vigla.toml model --corner
-c --samples 0``) with the drawn OTA extracted and the other cells as
-schematics.
+The model's cutoff at 0 dB is compared below with vigla_core's at the same
+corner and at the code that the core's replica search found. The limit is
+the specification's +-3%. The figures come from the clean-clone sign-off
+(``signoff run signoff/vigla.toml``, bench model) with the drawn OTA
+extracted and the other cells as schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 16 16 14
+   :widths: 12 10 16 16 14
 
    * - Corner
+     - Code
      - Model, transient (MHz)
-     - Model, equations (MHz)
      - Transistors (MHz)
      - fc_err_pct
    * - tt
-     - 1.9259
-     - 1.9279
-     - 1.9078
-     - +0.946
+     - 13
+     - 2.0415
+     - 2.0159
+     - +1.272
    * - ff_hot
-     - 2.3041
-     - 2.3066
-     - 2.2706
-     - +1.476
+     - 24
+     - 2.0022
+     - 1.9704
+     - +1.614
    * - ss_cold
+     - 4
      - not run
-     - 1.6181
      - not measured
      - none
 
-The core's operating point comes from ngspice's transient fallback at
-ff_hot, because Newton, gmin and source stepping find none there. The script
-accepts a core run only with its output common mode within 150 mV of vcm and
-its 200 kHz gain within 1 dB of R3/(Rs + Rin). The output common mode sat
-54 mV below vcm at tt and 95 mV below at ff_hot. At ss_cold the fallback
-lands on a state whose output common mode is 7 mV below vcm, but whose
-200 kHz gain is -7.73 dB and whose cutoff is 0.470 MHz. The script rejects
-it, so the bench fails there and the row stays on the pending list. The gain
-bench at ss_cold, which solves its operating points after the replica
-search's transients, read 0.022 dB at 0 dB (code 4), so the state that the
-core deck finds is taken to be a wrong operating point. One attempt to wake
-the core by a 1.5 us transient at code 16 before the ac run, with Newton
-alone, found no operating point for the ac run. A nodeset near the operating point, as in the loop bench, did
-not let Newton converge at ss_cold or ff_hot.
+The core deck wakes the core from power-down through the replica search, as
+the gain bench does, and Newton alone solves each operating point. At
+ss_cold the search ends at code 4, but the AC operating point after it fails
+in Newton, gmin and source stepping, as it does in the gain bench there in
+the same sign-off. The bench then fails and the row stays on the pending
+list. An earlier form of the deck, at code 16 with the transient fallback,
+gave +0.946 % at tt and +1.476 % at ff_hot, and at ss_cold a fallback state
+with -7.73 dB at 200 kHz, which the script rejected.
 
 The block figures behind these rows are listed below. The ss_cold column
 comes from a run whose block decks were the same and whose core deck was an
