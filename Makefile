@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 SHELL      := /bin/bash
-PDK_ROOT   ?= /opt/pdk
+PDK_ROOT   ?= $(error PDK_ROOT is not set)
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/vigla.toml
 CORNER     ?= tt
