@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets crossings \
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide crossings \
         flow logic logic-build model model-sweeps clean
 
 all: netlist rtl layout
@@ -116,6 +116,10 @@ por-ramp: all
 offsets: all
 	signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 \
 	  -j 4 --out build/offsets
+
+# StrongARM decisions on the inputs of the first search steps, outside CI
+decide: all
+	signoff sim benches/outside_ci.toml decide --corner tt --samples 0 --out build/decide
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high

@@ -150,12 +150,24 @@ After the CMFB tail and the output sinks were doubled, the loop bench found no o
 
 The landing of the drawn OTA did not finish CI within its two hours. cal (24.5 us of the whole macro, run at three corners and six mismatch samples) and im3 (17.5 us, three corners) took 26 and 20 minutes a run alone and about twice as long with eight runs sharing the machine's eight cores and 8 MB of cache. The filter's benches simulated the OTA as signoff extracts it, with every finger a device of its own: 241 transistors an OTA against 48 once parallel fingers are merged, and 781 in the whole macro. Every transient ran at reltol 1e-4. The ADC's sampling and reset edges set the time step, about 60 points a clock period.
 
-The filter's benches now simulate the project's own extraction of the same layout (layout/extract.tcl, fingers merged), which signoff matches against the schematic before use. Every transient bench runs at ngspice's default reltol of 1e-3, and the cal multitone lies on 0.2 MHz bins with a 5 us record (19.5 us in all). At tt with other runs beside it, cal went from 51 to 17 minutes (reltol alone: 51 to 29), im3 from over 45 to 15, gain from 11.5 to 3.3, noise from 11 to 5, pd from 19 to 6.4, bias from 19 to 6.1, recovery from over 15 to 5.2 and stab from 22 to 9.3. cal at tt gave the same code (13), 2.0197 against 2.0198 MHz and 0.978 against 0.985 dB of mask margin at reltol 1e-4 and 1e-3. The bias bench is the exception: at 1e-3 its supply-ramp run stopped at ss_cold with "timestep too small" on the por's bias node, so it stays at 1e-4.
+The filter's benches now simulate the project's own extraction of the same layout (layout/extract.tcl, fingers merged), which signoff matches against the schematic before use. Every transient bench runs at ngspice's default reltol of 1e-3, and the cal multitone lies on 0.2 MHz bins with a 5 us record (19.5 us in all). In single-bench runs at tt (`signoff sim signoff/vigla.toml BENCH --corner tt --samples 0`) with other runs beside them, cal went from 51 to 17 minutes (reltol alone: 51 to 29), im3 from over 45 to 15, gain from 11.5 to 3.3, noise from 11 to 5, pd from 19 to 6.4, bias from 19 to 6.1, recovery from over 15 to 5.2 and stab from 22 to 9.3. cal at tt gave the same code (13), 2.0197 against 2.0198 MHz and 0.978 against 0.985 dB of mask margin at reltol 1e-4 and 1e-3. The bias bench is the exception: at 1e-3 its supply-ramp run stopped at ss_cold with "timestep too small" on the por's bias node, so it stays at 1e-4.
 
 ## 38 Junction areas in a hierarchical extraction
 
-The first own extraction of the OTA read its GDS with the PCells as subcells. Magic then gave some fingers the diffusion area of a whole strip (980 um² of drain on one input device, none on its neighbour), which cost the OTA a fifth of its unity-gain frequency in open loop (198 against 250 MHz) and moved the calibrated code at tt from 13 to 11 (2.099 MHz). layout/extract.tcl now flattens the cell before extraction. Against the schematic OTA in the same open-loop bench, the flattened extraction gives the same DC gain (57.3 dB) and output common mode (0.544 V) and 250 against 287 MHz of unity-gain frequency. In that bench signoff's own extraction, which signoff/ota.toml simulates, gave 69.1 dB, 0.538 V and a 33 uV differential offset with no mismatch; the cause of that difference was not found.
+The first own extraction of the OTA read its GDS with the PCells as subcells. Magic then gave some fingers the diffusion area of a whole strip (980 um² of drain on one input device, none on its neighbour), which cost the OTA a fifth of its unity-gain frequency in open loop (198 against 250 MHz) and moved the calibrated code at tt from 13 to 11 (2.099 MHz). layout/extract.tcl now flattens the cell before extraction. In an open-loop scratch deck at tt, which is not kept, against the schematic OTA the flattened extraction gives the same DC gain (57.3 dB) and output common mode (0.544 V) and 250 against 287 MHz of unity-gain frequency. In that deck signoff's own extraction, which signoff/ota.toml simulates, gave 69.1 dB, 0.538 V and a 33 uV differential offset with no mismatch; the cause of that difference was not found.
 
 ## 39 A comparator decision that follows the netlist
 
-With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The same run with reltol 1e-4 decided 1, and the StrongARM alone at reltol 1e-3, fed from 1 kOhm sources, decided every input from -16 to +34 mV correctly, down to 2 mV of either sign. The comparator regenerates slowly (its decision comes 14 to 20 ns after the strobe, from a 1/1 um tail), so in the whole macro, whose time step the ADC's edges set, the solver's relative tolerance of 1e-3 is enough to turn a decision of a few millivolts. cal on the schematic at tt calibrated to code 11 (2.107 MHz) at reltol 1e-3. The fix is a comparator that decides within a few nanoseconds, which was not made in this work. The case stays on the pending list with the cutoff rows that it moves.
+With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The same run with reltol 1e-4, a copy of the cal deck cut at 4.6 us that is not kept, decided 1. The StrongARM alone at reltol 1e-3, fed from 1 kOhm sources (`make decide`), decides every input from -16 to +34 mV correctly, down to 2 mV of either sign, and takes 11.7 ns to decide -2 mV. The comparator regenerates slowly (its decision comes 14 to 20 ns after the strobe, from a 1/1 um tail), so in the whole macro, whose time step the ADC's edges set, the solver's relative tolerance of 1e-3 is enough to turn a decision of a few millivolts. cal on the schematic at tt calibrated to code 11 (2.107 MHz) at reltol 1e-3. The fix is a comparator that decides within a few nanoseconds, which was not made in this work. The case stays on the pending list with the cutoff rows that it moves.
+
+## 40 AC operating point at ss_cold after the replica search
+
+In the clean-clone sign-off the gain bench gave no value at ss_cold and in 3 of its 10 mismatch samples at tt, and the model bench's core run none at ss_cold. Each ran the five-step search (code 4 at ss_cold) and then lost the AC operating point in Newton, gmin and source stepping. The gain bench had reached it at ss_cold on signoff's extraction at reltol 1e-4. The cause, the OTA's netlist or the looser tolerance, was not separated in this work, and the rows stay on the pending list.
+
+## 41 IM3 at ff_hot
+
+The clean-clone sign-off read -55.14 dBc at ff_hot on the OTA's own extraction, and `signoff sim signoff/vigla.toml im3 --corner ff_hot --samples 0 --schematic` read -56.88 dBc on the schematic, against -60. IM3 at ff_hot had not been run since the CMFB tail and the output sinks were doubled (section 23) and the ADC load began to reset its hold capacitors. The cause was not worked on, and the row stays on the pending list.
+
+## 42 Logic bench on the model's fine step
+
+With the model at its 10 ps forward-Euler step, the Verilator logic bench had not finished after ten minutes. It only needs the model's cutoff, so it instantiates the model at a 0.5 ns step with its noise off, inside forward Euler's stable range for the closed-loop poles, and runs in about 75 s.
