@@ -51,8 +51,8 @@ module vigla_ctrl_tb #(
     .ready   (ready)
   );
 
-  // Only the cutoff matters here, so the filter steps coarsely, still
-  // inside forward Euler's stable range, and carries no noise.
+  // Only the cutoff matters here, so the filter steps coarsely and
+  // carries no noise.
   vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) filter (
     .vin   (vin),
     .gain  (gain),

@@ -170,4 +170,4 @@ The clean-clone sign-off read -55.14 dBc at ff_hot on the OTA's own extraction, 
 
 ## 42 Logic bench on the model's fine step
 
-With the model at its 10 ps forward-Euler step, the Verilator logic bench had not finished after ten minutes. It only needs the model's cutoff, so it instantiates the model at a 0.5 ns step with its noise off, inside forward Euler's stable range for the closed-loop poles, and runs in about 75 s.
+With the model at its 10 ps forward-Euler step, the Verilator logic bench had not finished after ten minutes. It only needs the model's cutoff, so it instantiates the model at a 0.5 ns step with its noise off and runs in about 75 s. The bench does not look at the model's output at that step.
