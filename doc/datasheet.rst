@@ -1,0 +1,605 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst -- Vigla channel-select filter macro datasheet
+.. ------------------------------------------------------------------
+
+====================================
+Vigla channel-select filter macro
+====================================
+
+1 Description
+=============
+
+Vigla is the I-path channel-select filter of a zero-IF automotive broadcast
+receiver, an analog macro on IHP SG13G2 with sg13_lv devices only. One fully
+differential active-RC Tow-Thomas biquad gives a second-order Butterworth
+low-pass response with a 2.0 MHz cutoff and 0, 6, 12 or 18 dB of passband
+gain. Both integrators use a two-stage OTA with feed-forward zero
+compensation. A feed-forward transconductor from the inputs to the outputs
+places a left-half-plane zero on the second pole, so the OTA needs no Miller
+capacitor and keeps its loop gain high at the band edge.
+
+The cutoff is calibrated at every wake-up. A replica active-RC integrator,
+whose current is set by vref across its resistor, ramps for 32 clock cycles,
+and a StrongARM comparator then compares the ramp with vref. A five-step
+binary search in the control logic sets the 5-bit code of the filter's
+capacitor arrays from these decisions. In power-down every bias is off, the
+logic's clock is gated and the macro draws only leakage.
+
+The blocks and the signal path are shown below.
+
+::
+
+   mixer        gain_array        cap_array (C1)              cap_array (C2)
+   1k/side  inp --[Rin(g)]--+--||--+      R2                  +--||--+
+            inn             +-[Rq]-+  +--[R2]--+               |      |
+                            +-[ota]---+        +----[ota]------+---> outp/outn
+                            |                                  |     (ADC load)
+                            +--------------[R3, crossed]-------+
+
+   clk, en --> vigla_ctrl --> pd, pd_tune, code[4:0], rst_rep, strobe, ready
+   vref -----> tune: rep_amp, Rrep, rep_array, StrongARM --> cmp
+   bias (beta multiplier), vcm_gen (vdda/2), por (vddd) --> por_n
+
+The main elements of the biquad are listed below. With R2 = R3 = R and
+C1 = C2 = C the cutoff is 1/(2 pi R C), and Q = Rq/R.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 40
+
+   * - Element
+     - Value
+     - Form
+   * - R2, R3
+     - 32 kOhm
+     - rppd, R3 with a dummy switch
+   * - Rq
+     - 22.6 kOhm (Q = 0.707)
+     - rppd with a dummy switch
+   * - Rin at 0, 6, 12, 18 dB
+     - 31.0, 15.04, 7.04, 3.03 kOhm
+     - rppd array, switches at the virtual-ground end
+   * - C1, C2
+     - 2.49 pF nominal, 0.72 to 1.32 of it in 31 steps of 1.94%
+     - cap_cmim, 5-bit binary array with a fixed part
+
+2 Pins
+======
+
+The macro has the pins below. Digital pins swing between vss and vddd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdda
+     - supply
+     -
+     - analog supply
+   * - vddd
+     - supply
+     -
+     - logic supply, tied to vdda on the board
+   * - vss
+     - ground
+     -
+     - common ground
+   * - inp, inn
+     - analog input
+     - vdda
+     - differential input from the mixer (1 kOhm per side), common mode vdda/2
+   * - outp, outn
+     - analog output
+     - vdda
+     - differential output to the ADC sampling load
+   * - vref
+     - analog input
+     - vdda
+     - reference of the replica and the comparator, 0.30 V
+   * - clk
+     - digital input
+     - vddd
+     - 32 MHz reference clock
+   * - en
+     - digital input
+     - vddd
+     - 1 = active, 0 = power-down. Asynchronous, synchronised inside
+   * - gain0, gain1
+     - digital input
+     - vddd
+     - passband gain, {gain1, gain0} = 00, 01, 10, 11 for 0, 6, 12, 18 dB.
+       Not synchronised, and no calibration is needed after a change
+   * - code0 to code4
+     - digital output
+     - vddd
+     - capacitor code of the last calibration, code4 the MSB
+   * - ready
+     - digital output
+     - vddd
+     - 1 once the code is final and the output has settled
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdda and vddd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Clock frequency
+     -
+     - 32
+     -
+     - MHz
+   * - Reference, vref
+     -
+     - 0.30
+     -
+     - V
+   * - Source resistance, per side
+     -
+     - 1
+     -
+     - kOhm
+   * - Load per side, ADC sampling switch and cap_cmim at 32 MHz
+     -
+     - 1
+     -
+     - pF
+
+The transistor figures of section 4 are judged at the three corners below.
+Mismatch samples are drawn at tt with fixed seeds. The passives follow the
+kit's worst-case (wcs) and best-case (bcs) resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 18 20
+
+   * - Corner
+     - Process
+     - vdda, vddd (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32
+     - 125
+     - bcs
+
+4 Electrical characteristics
+============================
+
+The table below holds every row of the specification and the project's
+recovery row, with its limit and its figure at each corner. The figures come
+from one sign-off of a clean clone (``bash .ci/run``, which runs
+``signoff run signoff/vigla.toml`` and ``signoff run signoff/ota.toml``),
+from the bench named in the last column, unless a note says otherwise. An
+empty cell is a corner at which the row is not judged. A figure outside its
+limit, or a run that gave none, is marked unmet.
+
+The source column names the view that gave the figure:
+
+* extracted: every analog block on transistors, the OTA from the project's
+  extraction of its layout (fingers merged, capacitance only) and the other
+  cells from their schematics
+* signoff extraction: the OTA alone, extracted by signoff
+* model: the real-number model, with parameters from block runs at the
+  corner
+* RTL: vigla_ctrl simulated as RTL (Verilator and Icarus)
+* routed: vigla_ctrl after the stock OpenROAD flow
+
+.. sign-off figures, kept in this table only
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 14 12 12 12 12 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Bench
+   * - cutoff
+     - Cutoff after calibration
+     - 1.9 to 2.1 MHz
+     - 2.0973
+     - 1.9258
+     - 1.9692
+     - extracted
+     - cal
+   * - cutoff_mismatch
+     - Cutoff after calibration, 6 mismatch samples
+     - 1.9 to 2.1 MHz
+     - unmet, 1.9673 to 2.1005
+     -
+     -
+     - extracted
+     - cal
+   * - im3
+     - In-band IM3 at 0 dB gain, two tones of 0.4 Vppd at 0.8 and 0.9 MHz
+     - at most -60 dBc
+     - -71.96
+     - -74.71
+     - unmet, -55.14
+     - extracted
+     - im3
+   * - im3_stretch
+     - In-band IM3, stretch goal (gates nothing)
+     - at most -66 dBc
+     - -71.96
+     - -74.71
+     - unmet, -55.14
+     - extracted
+     - im3
+   * - noise
+     - Input-referred noise at 500 kHz and 18 dB gain, source resistance
+       excluded
+     - at most 25 nV/rtHz
+     - 15.81
+     - 14.59
+     - 18.27
+     - extracted
+     - noise
+   * - step6
+     - 6 dB step at 200 kHz against 0 dB
+     - 5.6 to 6.4 dB
+     - 5.999
+     - unmet, no value
+     - 5.975
+     - extracted
+     - gain
+   * - step12
+     - 12 dB step at 200 kHz against 0 dB
+     - 11.6 to 12.4 dB
+     - 11.999
+     - unmet, no value
+     - 11.926
+     - extracted
+     - gain
+   * - step18
+     - 18 dB step at 200 kHz against 0 dB
+     - 17.6 to 18.4 dB
+     - 17.999
+     - unmet, no value
+     - 17.830
+     - extracted
+     - gain
+   * - step_mismatch
+     - Largest gain-step error, 10 mismatch samples
+     - at most 0.4 dB
+     - unmet, 0.065 in 7 samples, no value in 3
+     -
+     -
+     - extracted
+     - gain
+   * - wake
+     - Wake-up, en to ready and output within 1% with a DC input
+     - at most 10 us
+     - 6.532
+     - 6.532
+     - 6.532
+     - extracted
+     - cal
+   * - power
+     - Active power
+     - at most 3 mW
+     - 1.745
+     -
+     -
+     - extracted
+     - cal
+   * - powerdown
+     - Power-down current of the analog macro
+     - at most 2 uA
+     - 0.211
+     - 0.196
+     - 1.353
+     - extracted
+     - pd
+   * - printed
+     - Power-down current of the macro with its logic
+     - none (uA)
+     - 0.906
+     - 0.823
+     - 2.807
+     - extracted
+     - pd
+   * - function_tt
+     - Calibrated response inside its mask, whole macro with logic
+     - at least 0 dB
+     - 0.987
+     -
+     -
+     - extracted
+     - cal
+   * - function
+     - Calibrated response inside its mask, whole macro with logic
+     - at least 0 dB
+     - 0.987
+     - 0.975
+     - 0.937
+     - extracted
+     - cal
+   * - stability_dm
+     - Least differential phase margin of every amplifier loop
+     - at least 55 deg
+     - 65.4
+     - 60.1
+     - 70.7
+     - extracted
+     - stab
+   * - stability_cm
+     - Least common-mode phase margin of every CMFB loop
+     - at least 45 deg
+     - 83.1
+     - 82.1
+     - 88.2
+     - extracted
+     - stab
+   * - ota_stability_dm
+     - Differential phase margin of one OTA in an integrator's feedback
+       network, worst code and gain
+     - at least 55 deg
+     - 65.0
+     - 60.7
+     - 70.7
+     - signoff extraction
+     - loop [#ota]_
+   * - startup
+     - Bias start-up from en or a supply ramp, to within 5% of final
+     - at most 400 ns
+     - 53.3
+     - 45.4
+     - 36.6
+     - extracted
+     - bias [#bias]_
+   * - recovery
+     - Output back within 1% of its undisturbed value after outputs held
+       at either rail and a supply dip to 0.3 V
+     - at most 1 %
+     - 0.148
+     - 0.491
+     - 0.171
+     - extracted
+     - recovery
+   * - model_cutoff
+     - Model cutoff against the transistors at the same corner and code
+     - within +-3 %
+     - +1.272
+     - unmet, no value
+     - +1.614
+     - model and extracted
+     - model
+   * - logic_bench
+     - Failures of the self-checking logic bench around the model
+     - 0
+     - 0
+     -
+     -
+     - RTL
+     - logic
+   * - logic_reset
+     - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+     - logic
+   * - flow_drc
+     - Routed logic, DRC violations
+     - 0
+     - 0
+     -
+     -
+     - routed
+     - flow
+   * - flow_setup
+     - Worst setup slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 19.28
+     -
+     -
+     - routed
+     - flow
+   * - flow_hold
+     - Worst hold slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.091
+     -
+     -
+     - routed
+     - flow
+   * - logic_leakage
+     - Logic leakage from the typical Liberty, with the interface cells
+     - none (nW)
+     - 46.2
+     -
+     -
+     - routed
+     - flow
+
+.. [#ota] From ``signoff run signoff/ota.toml``, which ended SIGNOFF PASS.
+.. [#bias] The sign-off's bias run stopped at ss_cold with "timestep too
+   small" at reltol 1e-3. The bench has run at reltol 1e-4 since, and these
+   figures come from ``signoff sim signoff/vigla.toml bias --corner
+   tt,ss_cold,ff_hot`` after the sign-off.
+
+The cutoff is the -3 dB frequency against the 200 kHz gain, taken from a
+multitone after calibration. The mask of rows function_tt and function holds
+the gain within 1 dB of the setting at 200 kHz, within -2 to +1 dB of it at
+1 MHz, and at least 20 dB below it at 8 MHz. The noise figure is an estimate
+from .noise with the ADC's sampling switches held closed, because ngspice has
+no periodic noise analysis. Power-down current is taken with en low, the
+clock running and 18 dB set, so that the mixer sees the lowest input
+resistance. The model's cutoff is compared at 0 dB and at the code that the
+transistors' own replica search found.
+
+5 Calibration and power-down timing
+===================================
+
+por holds vigla_ctrl in reset until vddd has passed about 1.01 V. In reset
+pd is high, ready is low and the code is 16. en may rise at any time after
+that, or be tied high, in which case calibration starts when por releases.
+
+The wake-up sequence is listed below in cycles of the 32 MHz clock. Every
+output of vigla_ctrl is registered, and each change falls on a rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Phase
+     - Cycles
+     - Action
+   * - Enable synchroniser
+     - 2 to 3
+     - en passes two flops, and pd falls on the third rising edge after en
+   * - Bias start
+     - 16
+     - bias, vcm_gen and both OTAs start, and rst_rep holds the replica in
+       reset
+   * - Search step, five times, MSB first
+     - 35 each
+     - The trial bit is set (code 16 at the first step) and goes to the
+       filter's arrays. rst_rep is high for 2 cycles, the replica integrates
+       for 32 cycles (1.000 us), and strobe is high for 1 cycle. The
+       comparator latches its decision on the rising strobe, and the bit is
+       kept when the ramp has passed vref
+   * - Settle
+     - 16
+     - pd_tune is high, so the replica and the comparator are off. The
+       final code holds
+   * - Ready
+     -
+     - ready rises on the 210th rising edge after en, 6.53 to 6.56 us
+       after it
+
+The wake figure of section 4 is measured by the cal bench from en to the
+later of ready and the output within 1% of its final value, with a DC input
+held. The code pins follow the search, so they are valid only while ready is
+high.
+
+A falling en is synchronised in the same way, and on the third edge pd and
+pd_tune rise and ready falls. The clock gate then stops the logic's clock
+once the sequencer is off and both synchroniser flops are low. If en falls
+during the search, the code returns to 16. If it falls after the search, the
+code pins keep the last code until the next search starts. A runt pulse on
+en is seen either as a whole power-down or not at all. The gain bits
+go straight to the gain arrays and can change at any time.
+
+6 Typical characteristics
+=========================
+
+The sweeps that are too long for the transistor benches come from the model
+with the parameters that the model bench fitted at tt. The cutoff at each of
+the 32 codes, IM3 against tone amplitude and the gain steps at each code are
+tabulated in Vigla real-number filter model, section 4, from
+``make model-sweeps CORNER=tt``. At tt the codes span 1.50 to 2.76 MHz at
+0 dB. Noise has been run at 500 kHz only, and no noise density against
+frequency is given.
+
+The drawn OTA with its CMFB is shown below (``make plot``, from
+``build/layout/ota.gds``). Its input and feed-forward pairs are
+common-centroid with dummies. ``signoff run signoff/ota.toml`` found no DRC
+error and an LVS match, on 36933 um².
+
+.. image:: ota_layout.png
+   :alt: layout of the OTA with its common-mode feedback
+   :width: 100%
+
+7 Open items
+============
+
+The items below stand on the pending list (``signoff/pending``). No release
+is cut while a binding row is among them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 70
+
+   * - Item
+     - State
+   * - Cutoff with mismatch
+     - One of the six samples ends above 2.1 MHz. The comparator decides
+       14 to 20 ns after its strobe, so the last search steps can go either
+       way at a few millivolts. In the cal bench at tt on the schematic, at
+       reltol 1e-3, it turned +7.3 mV into a 0 at the third step, where the
+       same deck at reltol 1e-4 decided 1. The comparator has not yet been
+       made to decide within a few nanoseconds.
+   * - IM3 at ff_hot
+     - The row is missed at ff_hot with the extracted OTA and also with its
+       schematic (-56.88 dBc). The OTA's loop gain at 1 MHz at ff_hot has
+       not been reworked since the CMFB tail and the output sinks were
+       doubled.
+   * - Gain steps at ss_cold, and with mismatch
+     - After the replica search (code 4) the AC operating point fails in
+       Newton, gmin and source stepping, so the gain bench gives no value
+       at ss_cold and in 3 of the 10 samples.
+   * - Model cutoff at ss_cold
+     - The model bench's core run fails at ss_cold for the same operating
+       point. While it does, the planted C2 code-order fault is not judged
+       by signoff. In a single-bench run at tt it moved the row to
+       -25.157 %.
+   * - Model noise
+     - The model's noise level has not been held against the noise bench.
+   * - Power-down goal
+     - The 2 uA limit is met. A goal of 1 uA at ff_hot is not, because each
+       OTA leaks about 250 nA through its wide header and common-source
+       devices, rep_amp about 200 nA and por 220 nA.
+   * - Crossings
+     - ``make crossings`` gave a least differential phase margin of
+       54.5 deg at ss, -40 C, 1.08 V with bcs passives, and a recovery
+       error of 123 % there and of 21.9 % at ss, 125 C, 1.08 V (the
+       vdda-start case). These ran on the schematic at reltol 1e-4 and have
+       not been rerun.
+   * - Recovery cycle
+     - The recovery row is met at every corner on the extracted OTA at
+       reltol 1e-3. The schematic at reltol 1e-4 had cycled at ss_cold
+       (81.1 %) with the outputs released from vdda, and whether the cycle
+       has left the circuit is not established.
+   * - Extraction difference
+     - In one open-loop bench at tt, signoff's extraction of the OTA gives
+       69.1 dB of DC gain and 0.538 V of output common mode, where the
+       schematic and the project's extraction give 57.3 dB and 0.544 V. The
+       cause is not found.
+   * - Offsets
+     - ``make offsets`` was stopped after 11 of its 20 samples, and no
+       offset sigma is claimed.
+   * - Supply ramp
+     - The whole macro on a supply ramp with en tied high (``make ramp``)
+       has run at tt only, with the first circuit and an earlier replica
+       window.

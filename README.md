@@ -110,5 +110,6 @@ scripts/      FFT figures, model bench and sweeps, flow figures
 tests/        tests of the scripts, planted faults in tests/faults, inputs
               in tests/cases
 signoff/      configurations, locked limits copies, pending list
-doc/          design review, design failures, model, layout picture
+doc/          datasheet, design review, design failures, model, layout
+              picture
 ```
