@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
 .PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide crossings \
-        flow logic logic-build model model-sweeps clean
+        flow logic logic-build wake-trace model model-sweeps noise-density datasheet clean
 
 all: netlist rtl layout
 
@@ -99,6 +99,25 @@ logic: logic-build
 	$(LOGIC_BENCH)
 	vvp -n $(LOGIC_RESET)
 
+# wake-up trace of the logic around the model, for the datasheet
+WAKE_BENCH := build/wake/vigla_wake_tb/Vvigla_wake_tb
+WAKE_TRACE := build/wake/wake_trace.txt
+
+$(WAKE_BENCH): benches/logic/vigla_wake_tb.sv rtl/vigla_clock_gate.sv rtl/vigla_ctrl.sv \
+               model/vigla_filter.sv
+	rm -rf build/wake/vigla_wake_tb
+	mkdir -p build/wake
+	verilator --binary --timing -j 1 --timescale 1ns/1ps \
+	  --top-module vigla_wake_tb -Mdir build/wake/vigla_wake_tb $^ \
+	  > build/wake/verilator.log 2>&1 || { tail -30 build/wake/verilator.log >&2; exit 1; }
+
+$(WAKE_TRACE): $(WAKE_BENCH)
+	rm -f $@
+	$(WAKE_BENCH) +trace=$@.part > build/wake/run.log 2>&1 || { tail -5 build/wake/run.log >&2; exit 1; }
+	mv $@.part $@
+
+wake-trace: $(WAKE_TRACE)
+
 # benches, one corner while designing
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -167,6 +186,27 @@ $(MODEL_RUN)/model_params.svh:
 
 model-sweeps: $(MODEL_RUN)/model_params.svh
 	python3 scripts/model_sweeps.py $(MODEL_RUN) build/model_sweeps_$(CORNER)
+
+# input-referred noise density at 18 dB over frequency, outside CI
+NOISE_DENSITY := build/noise_density/spec/noise_density/tt/noise_density.txt
+
+noise-density: all
+	signoff sim benches/outside_ci.toml noise_density --corner tt --samples 0 \
+	  --out build/noise_density
+
+$(NOISE_DENSITY):
+	$(MAKE) noise-density
+
+# curves of doc/datasheet.rst, from the model sweeps, the noise density and
+# the wake-up trace at tt
+DATASHEET_SWEEPS := build/model_sweeps_tt
+
+$(DATASHEET_SWEEPS)/gain_steps.txt:
+	$(MAKE) model-sweeps CORNER=tt
+
+datasheet: $(DATASHEET_SWEEPS)/gain_steps.txt $(NOISE_DENSITY) $(WAKE_TRACE)
+	python3 scripts/datasheet_figures.py --sweeps $(DATASHEET_SWEEPS) \
+	  --noise $(NOISE_DENSITY) --wake $(WAKE_TRACE) --out doc
 
 # sign-off and tests
 # every configuration in signoff/, each run whole even when another fails

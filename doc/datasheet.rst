@@ -524,13 +524,72 @@ go straight to the gain arrays and can change at any time.
 6 Typical characteristics
 =========================
 
-The sweeps that are too long for the transistor benches come from the model
-with the parameters that the model bench fitted at tt. The cutoff at each of
-the 32 codes, IM3 against tone amplitude and the gain steps at each code are
-tabulated in Vigla real-number filter model, section 4, from
-``make model-sweeps CORNER=tt``. At tt the codes span 1.50 to 2.76 MHz at
-0 dB. Noise has been run at 500 kHz only, and no noise density against
-frequency is given.
+The curves below are at tt. ``make datasheet`` draws them with
+scripts/datasheet_figures.py from the outputs of ``make model-sweeps
+CORNER=tt``, ``make noise-density`` and ``make wake-trace``, and it runs
+those targets first when their outputs are missing.
+
+6.1 Response over the codes
+---------------------------
+
+The cutoff at 0 dB and the gain at 200 kHz at every code and gain setting
+are shown below. They come from the model with the parameters that the model
+bench fitted at tt (``make model-sweeps CORNER=tt``), and the same figures
+are tabulated in Vigla real-number filter model, section 4. The codes span
+1.50 to 2.76 MHz, and code 14 gives 2.0015 MHz in the model's transient. The
+gain at 200 kHz stays within 0.034 dB of its setting at every code.
+
+.. image:: response_codes.png
+   :alt: cutoff and 200 kHz gain against the capacitor code, from the model
+   :width: 80%
+
+6.2 IM3 against tone amplitude
+------------------------------
+
+The worst IM3 of two tones at 0.8 and 0.9 MHz, at 0 dB and code 16, is
+shown below against the amplitude of each tone. It comes from the model with
+its noise off (``make model-sweeps CORNER=tt``). The model reads -85.4 dBc at
+0.4 Vppd, where the im3 bench on transistors gives -71.96 dBc at tt
+(section 4). The model's only nonlinearity is a cubic term fitted to OTA2's
+static transfer, so this curve gives the slope of IM3 and not its level.
+
+.. image:: im3_amplitude.png
+   :alt: IM3 against tone amplitude, from the model
+   :width: 80%
+
+6.3 Noise density
+-----------------
+
+The noise density at 18 dB is shown below, referred to the input and at the
+output, from 10 kHz to 20 MHz. It comes from a .noise sweep on transistors,
+in the extracted view of section 4 and at the code that the replica search
+found (13), from ``make noise-density`` (``signoff sim benches/outside_ci.toml noise_density
+--corner tt --samples 0``). The mixer's resistance is noiseless, and the
+ADC's sampling switches are held closed as in the noise bench. The same run
+gives 15.81 nV/rtHz at 500 kHz, the noise bench's figure. The input-referred
+density falls to 15.4 nV/rtHz near 1 MHz, and it rises above the cutoff
+because the gain falls there.
+
+.. image:: noise_density.png
+   :alt: input-referred and output noise density against frequency
+   :width: 80%
+
+6.4 Wake-up sequence
+--------------------
+
+A wake-up of vigla_ctrl around the model, with a DC input of 0.1 V at 0 dB,
+is shown below (``make wake-trace``, benches/logic/vigla_wake_tb.sv, in
+Verilator). The comparator decides from the model's cutoff at each trial
+code against 2.0 MHz, in place of the replica. The model runs with its
+default parameters, so the final code (14) is the model's and not a
+transistor figure. ready rises 6.548 us after en.
+
+.. image:: wake_sequence.png
+   :alt: en, pd, pd_tune, rst_rep, strobe, cmp, ready, code and output over a wake-up
+   :width: 90%
+
+6.5 OTA layout
+--------------
 
 The drawn OTA with its CMFB is shown below (``make plot``, from
 ``build/layout/ota.gds``). Its input and feed-forward pairs are

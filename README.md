@@ -92,6 +92,9 @@ The runs below are kept outside CI, and the design review records their results.
 | `make decide` | StrongARM decisions and decision delay on the inputs of the first search steps at tt |
 | `make plot` | renews doc/ota_layout.png from the drawn OTA |
 | `make model-sweeps CORNER=c` | the model's cutoff over all 32 codes, IM3 against tone amplitude and the gain steps over codes (doc/model.rst) |
+| `make noise-density` | input-referred noise density at 18 dB from 10 kHz to 20 MHz at tt |
+| `make wake-trace` | a wake-up of vigla_ctrl around the model, traced for the datasheet |
+| `make datasheet` | renews the curves of doc/datasheet.rst from the three runs above at tt |
 
 ## 5 Layout
 
