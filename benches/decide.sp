@@ -23,7 +23,8 @@ xwire q 0 cparasitic C=10f
 
 .param rtol=1e-3
 .options method=gear reltol={rtol}
-.save v(q) v(stb)
+.csparam half={vdd / 2}
+.save v(q) v(stb) v(cn) v(xcomp.r1) v(xcomp.s1)
 
 .control
 optran 1 1 1 0 1u 0
@@ -34,13 +35,35 @@ let k = 0
 repeat 8
   let ts = 250n + k * 250n + 30n
   meas tran q_at find v(q) at=$&ts
-  let bit = q_at gt 0.6
+  let bit = q_at gt half
   echo "decision$&k = $&bit"
   let k = k + 1
 end
 
+* delay of every decision, to the first latch inverter that falls
+* Exactly one of r1 and s1 falls at each strobe, and q moves only when the
+* decision changes, so the delay is taken on the lower of the two.
+let rs = (v(xcomp.r1) + v(xcomp.s1) - abs(v(xcomp.r1) - v(xcomp.s1))) / 2
+let k = 0
+let worst = 0
+repeat 8
+  let n = k + 1
+  meas tran t_dec trig v(stb) val=$&half rise=$&n targ rs val=$&half fall=$&n
+  let ns = t_dec * 1e9
+  echo "delay$&k = $&ns"
+  if ns > worst
+    let worst = ns
+  end
+  let k = k + 1
+end
+echo "delay_max_ns = $&worst"
+
+* kick on the reference input, through its 1 kOhm
+let kick = abs(v(cn) - 0.3) * 1e3
+meas tran kick_mv max kick from=200n
+
 * delay from the strobe to the fall of q for -2 mV after +2 mV
-meas tran delay_ns trig v(stb) val=0.6 rise=7 targ v(q) val=0.6 fall=2
+meas tran delay_ns trig v(stb) val=$&half rise=7 targ v(q) val=$&half fall=2
 let delay = delay_ns * 1e9
 echo "fall_delay_ns = $&delay"
 .endc

@@ -158,7 +158,7 @@ The first own extraction of the OTA read its GDS with the PCells as subcells. Ma
 
 ## 39 A comparator decision that follows the netlist
 
-With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The same run with reltol 1e-4, a copy of the cal deck cut at 4.6 us that is not kept, decided 1. The StrongARM alone at reltol 1e-3, fed from 1 kOhm sources (`make decide`), decides every input from -16 to +34 mV correctly, down to 2 mV of either sign, and takes 11.7 ns to decide -2 mV. The comparator regenerates slowly (its decision comes 14 to 20 ns after the strobe, from a 1/1 um tail), so in the whole macro, whose time step the ADC's edges set, the solver's relative tolerance of 1e-3 is enough to turn a decision of a few millivolts. cal on the schematic at tt calibrated to code 11 (2.107 MHz) at reltol 1e-3. The fix is a comparator that decides within a few nanoseconds, which was not made in this work. The case stays on the pending list with the cutoff rows that it moves.
+With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The same run with reltol 1e-4, a copy of the cal deck cut at 4.6 us that is not kept, decided 1. The StrongARM alone at reltol 1e-3, fed from 1 kOhm sources (`make decide`), decides every input from -16 to +34 mV correctly, down to 2 mV of either sign, and takes 11.7 ns to decide -2 mV. The comparator regenerates slowly (its decision comes 14 to 20 ns after the strobe, from a 1/1 um tail), so in the whole macro, whose time step the ADC's edges set, the solver's relative tolerance of 1e-3 is enough to turn a decision of a few millivolts. cal on the schematic at tt calibrated to code 11 (2.107 MHz) at reltol 1e-3. The fix is a comparator that decides within a few nanoseconds, which was not made in this work. The case stays on the pending list with the cutoff rows that it moves. A wider tail later made the comparator decide within about 5 ns and brought cal at tt back to code 13, at the cost of a larger offset (section 43).
 
 ## 40 AC operating point at ss_cold after the replica search
 
@@ -171,3 +171,21 @@ The clean-clone sign-off read -55.14 dBc at ff_hot on the OTA's own extraction, 
 ## 42 Logic bench on the model's fine step
 
 With the model at its 10 ps forward-Euler step, the Verilator logic bench had not finished after ten minutes. It only needs the model's cutoff, so it instantiates the model at a 0.5 ns step with its noise off and runs in about 75 s. The bench does not look at the model's output at that step.
+
+## 43 StrongARM decision time and offset
+
+The StrongARM of section 39 took 11 to 15 ns from its strobe to a decision at tt and 12 to 19 ns at ss_cold. As the tail turns on, the channels of the 24/3 um input devices form and draw part of their charge from the x nodes, which fall below vss until the tail current brings them back. With the 1/1 um tail this took about 8 of the 14 ns that -2 mV needed at ss_cold, where the x nodes reached -0.32 V, in a scratch deck that is not kept.
+
+The tail PMOS is now 16/0.5 um in two fingers, and the rest of the cell is unchanged. `make decide` now also prints the delay of every decision, from the strobe to the first latch inverter that falls, and the peak kick on the reference input. Run at each corner with `signoff sim benches/outside_ci.toml decide --corner C --samples 0`, it decides all eight inputs correctly with the delays below (q fell 11.7 ns after the strobe at tt with the old tail).
+
+| Corner | -2 mV after +2 mV, ns | q falls, ns | Slowest of eight, ns |
+|---|---|---|---|
+| tt | 3.33 | 3.49 | 3.43 |
+| ss_cold | 4.82 | 5.11 | 5.44 |
+| ff_hot | 2.95 | 3.07 | 2.95 |
+
+In scratch runs an 8/0.5 um tail decided -2 mV in 5.3 ns at ss_cold, and shorter latch devices beside it gained about 0.5 ns. The kick on the 1 kOhm reference input as the sampling switches close peaks at 108 mV at tt, 40 mV at ss_cold and 193 mV at ff_hot, within 2% of the old tail's, and settles to 0.2 mV within 70 ns. The off tail leaks more in power-down, and the pd bench at ff_hot (`signoff sim signoff/vigla.toml pd --corner ff_hot --samples 0`) gives 1.372 uA for the analog macro against 1.353 uA before.
+
+With the OTA's own extraction at reltol 1e-3, cal at tt (`signoff sim signoff/vigla.toml cal --corner tt --samples 0`) now calibrates to code 13, 2.0144 MHz and 0.986 dB of mask margin, where it gave code 11. The same run gives code 6 (1.9701 MHz, 0.975 dB) at ss_cold and code 24 (1.9692 MHz, 0.937 dB) at ff_hot. The mismatch samples of cal were not run.
+
+The stronger tail raises the comparator's offset. `make offsets` stopped at the operating point in all 20 samples, at a node of the OTA's own extraction that only capacitors reach. The cal deck sets rshunt, and the offsets deck does not. The same 20 samples were therefore run with `--schematic`, where the OTAs only load the bias (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 1 --schematic`). The StrongARM's offset has a sigma of 1.39 mV there (mean +0.49 mV, -1.54 to +4.16 mV) and rep_amp's 0.43 mV, so the 3-sigma offset of the two is 4.4 mV against the 3 mV of the cutoff budget. In copies of sample 3's deck that differ only in the tail, the offset was 1.47 mV with the 1/1 um tail, 3.66 mV with 8/0.5 um and 4.16 mV with 16/0.5 um. The comparator's offset is not yet within its budget, and the sigma of the old tail was not measured.
