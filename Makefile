@@ -134,7 +134,7 @@ por-ramp: all
 # rep_amp and StrongARM offsets, 20 fixed-seed mismatch samples, outside CI
 offsets: all
 	signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 \
-	  -j 4 --out build/offsets
+	  -j 2 --out build/offsets
 
 # StrongARM decisions on the inputs of the first search steps, outside CI
 decide: all

@@ -47,7 +47,7 @@ xcomp vdda 0 cp cn stb q qn strongarm
 xload q_buf q vddd 0 sg13g2_buf_1
 xwire q 0 cparasitic C=10f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e10
 .save v(out) v(vref) v(q) v(cp_s) v(cn_s)
 
 .control

@@ -72,19 +72,19 @@ C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=Chn model=cap_cmim w=18e-6 l=18e-6
 C {lab_pin.sym} 2000 170 0 1 {name=l33 lab=hn}
 C {lab_pin.sym} 2000 230 0 1 {name=l34 lab=vss}
 T {hold capacitor 0.49 pF} 1940 245 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mt l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=Mt l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l36 lab=clkb}
 C {lab_pin.sym} 20 370 0 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 20 400 0 1 {name=l38 lab=vdda}
-T {tail: wide, so that -2 mV is decided within 5 ns at ss_cold} -60 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M1 l=3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail: limits the current, so that the pair's gain ahead of the latch hides the latch mismatch} -60 445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M1 l=2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 430 0 1 {name=l39 lab=x1}
 C {lab_pin.sym} 380 400 0 0 {name=l40 lab=hp}
 C {lab_pin.sym} 420 370 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 420 400 0 1 {name=l42 lab=tail}
-T {input pair: 72 um2 for offset} 340 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M2 l=3u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair: 128 um2 for its own offset, W/L 32 for a fast decision on the small tail} 340 445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M2 l=2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 430 0 1 {name=l43 lab=x2}
 C {lab_pin.sym} 780 400 0 0 {name=l44 lab=hn}
 C {lab_pin.sym} 820 370 0 1 {name=l45 lab=tail}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 820 570 0 1 {name=l55 lab=o1}
 C {lab_pin.sym} 780 600 0 0 {name=l56 lab=o2}
 C {lab_pin.sym} 820 630 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l58 lab=vss}
-T {cross-coupled NMOS: small for fast regeneration} 740 645 0 0 0.18 0.18 {}
+T {cross-coupled NMOS: small, because a larger one engages later and refers more of its mismatch to the input} 740 645 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l59 lab=o2}
 C {lab_pin.sym} 1180 600 0 0 {name=l60 lab=o1}
