@@ -188,4 +188,44 @@ In scratch runs an 8/0.5 um tail decided -2 mV in 5.3 ns at ss_cold, and shorter
 
 With the OTA's own extraction at reltol 1e-3, cal at tt (`signoff sim signoff/vigla.toml cal --corner tt --samples 0`) now calibrates to code 13, 2.0144 MHz and 0.986 dB of mask margin, where it gave code 11. The same run gives code 6 (1.9701 MHz, 0.975 dB) at ss_cold and code 24 (1.9692 MHz, 0.937 dB) at ff_hot. The mismatch samples of cal were not run.
 
-The stronger tail raises the comparator's offset. `make offsets` stopped at the operating point in all 20 samples, at a node of the OTA's own extraction that only capacitors reach. The cal deck sets rshunt, and the offsets deck does not. The same 20 samples were therefore run with `--schematic`, where the OTAs only load the bias (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 1 --schematic`). The StrongARM's offset has a sigma of 1.39 mV there (mean +0.49 mV, -1.54 to +4.16 mV) and rep_amp's 0.43 mV, so the 3-sigma offset of the two is 4.4 mV against the 3 mV of the cutoff budget. In copies of sample 3's deck that differ only in the tail, the offset was 1.47 mV with the 1/1 um tail, 3.66 mV with 8/0.5 um and 4.16 mV with 16/0.5 um. The comparator's offset is not yet within its budget, and the sigma of the old tail was not measured.
+The stronger tail raises the comparator's offset. `make offsets` stopped at the operating point in all 20 samples, at a node of the OTA's own extraction that only capacitors reach. The cal deck sets rshunt, and the offsets deck does not. The same 20 samples were therefore run with `--schematic`, where the OTAs only load the bias (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 1 --schematic`). The StrongARM's offset has a sigma of 1.39 mV there (mean +0.49 mV, -1.54 to +4.16 mV) and rep_amp's 0.43 mV, so the 3-sigma offset of the two is 4.4 mV against the 3 mV of the cutoff budget. In copies of sample 3's deck that differ only in the tail, the offset was 1.47 mV with the 1/1 um tail, 3.66 mV with 8/0.5 um and 4.16 mV with 16/0.5 um. The sigma of the old tail was not measured.
+
+The share of each device was found in a scratch deck of the StrongARM alone at tt without mismatch, which is not kept. It ramps the input over 20 mV at 0.2 mV a decision, and a voltage source in series with one gate shifts that device's threshold. The table below gives the shift of the offset per millivolt of threshold shift and the sigma of each pair that follows from the kit's mismatch parameters (2.2 mV um for sg13_lv_pmos and 3.9 mV um for sg13_lv_nmos, over the root of the gate area).
+
+| Pair | W/L, um | Offset per mV of threshold | Sigma of the pair, mV |
+|---|---|---|---|
+| M1, M2 | 24/3 | 1.00 | 0.37 |
+| M3, M4 | 2/0.5 | 0.20 | 0.62 |
+| M5, M6 | 2/0.5 | 0.16 | 0.88 |
+| Mr1, Mr2 | 0.3/0.13 | 0.01 | 0.28 |
+
+The shifts were 2 mV on M1, 5 mV on M3 and M5 and 20 mV on the others, so each figure per millivolt is good to one ramp step (0.04 on the latch, 0.01 on the reset devices). A 20 mV shift on Mr3, Mqx, Mqo or Msp moved the offset by less than the 0.2 mV step. The root sum of the table is 1.17 mV against the 1.39 mV of the 20 samples, and the current factor and the width and length terms of the mismatch model were not separated. The latch dominates, but larger latch devices made it worse. With 4/1 um cross-coupled devices M3 kept its 0.20 per mV and M5 rose to 0.60, and a 4/1 um M3 beside a 1/0.25 um M5 took M5 to 0.76. The latch's share fell instead with a smaller tail, and with a wider input pair of the same length. The rows below come from the same scratch deck, with the delay for -2 mV after +2 mV from a copy of the decide bench at ss_cold.
+
+| Input pair, um | Tail, um | M3, per mV | M5, per mV | -2 mV at ss_cold, ns |
+|---|---|---|---|---|
+| 24/3 | 16/0.5 | 0.20 | 0.16 | 4.82 |
+| 24/3 | 4/0.5 | 0.16 | 0.12 | 6.32 |
+| 48/3 | 16/0.5 | 0.12 | 0.08 | 6.33 |
+| 48/1.5 | 16/0.5 | 0.20 | 0.16 | 3.31 |
+| 48/1.5 | 4/0.5 | 0.16 | 0.08 | 4.42 |
+| 48/1.5 | 2/0.5 | not run | 0.08 | 5.66 |
+| 64/2 | 4/0.5 | 0.12 | 0.08 | 6.08 |
+
+The input pair is now 64/2 um in eight fingers (128 um²) on a 4/0.5 um tail, and the latch, reset devices and equalizers are unchanged. With that sizing the pairs of the first table add to 0.70 mV, with the reset devices' share taken from the old sizing. `signoff sim benches/outside_ci.toml decide --corner C --samples 0 --out build/dec_C` decides all eight inputs correctly at each corner with the delays and kick below.
+
+| Corner | -2 mV after +2 mV, ns | q falls, ns | Slowest of eight, ns | Kick, mV |
+|---|---|---|---|---|
+| tt | 4.76 | 4.92 | 5.81 | 113.3 |
+| ss_cold | 6.08 | 6.37 | 8.55 | 41.6 |
+| ff_hot | 4.37 | 4.48 | 4.76 | 204.5 |
+
+The slowest decision is the first one (-16.2 mV), whose strobe comes 250 ns after the start of the run. The kick is 5% above that of the 16/0.5 um tail at tt and ss_cold and 6% above at ff_hot. Its settling was not measured again.
+
+The offsets bench now sets rshunt (1e10 Ohm), as the filter benches do, and reaches its operating point on the OTA's own extraction. `make offsets` (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 2 --out build/offsets`) takes about 4.5 minutes for each pair of samples. The first 16 of its 20 samples had finished when this note was written and give the figures below. The last four were not included.
+
+| Offset over 16 samples | Mean, mV | Sigma, mV | Range, mV |
+|---|---|---|---|
+| StrongARM | +0.06 | 0.74 | -1.34 to +1.46 |
+| rep_amp | -0.08 | 0.32 | -1.01 to +0.39 |
+
+The 3-sigma offset of the two combined is 2.40 mV, and 2.91 mV with twice rep_amp's sigma, against the 3 mV of the cutoff budget. The sigma of 16 samples is itself uncertain by about a fifth. cal, the pd bench and mismatch samples at the other corners were not run with this comparator.
