@@ -221,11 +221,11 @@ The input pair is now 64/2 um in eight fingers (128 um²) on a 4/0.5 um tail, an
 
 The slowest decision is the first one (-16.2 mV), whose strobe comes 250 ns after the start of the run. The kick is 5% above that of the 16/0.5 um tail at tt and ss_cold and 6% above at ff_hot. Its settling was not measured again.
 
-The offsets bench now sets rshunt (1e10 Ohm), as the filter benches do, and reaches its operating point on the OTA's own extraction. `make offsets` (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 2 --out build/offsets`) takes about 4.5 minutes for each pair of samples. The first 16 of its 20 samples had finished when this note was written and give the figures below. The last four were not included.
+The offsets bench now sets rshunt (1e10 Ohm), as the filter benches do, and reaches its operating point on the OTA's own extraction. `make offsets` (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 2 --out build/offsets`) takes about 4.5 minutes for each pair of samples. The first 18 of its 20 samples had finished when this note was written and give the figures below. The last two were not included.
 
-| Offset over 16 samples | Mean, mV | Sigma, mV | Range, mV |
+| Offset over 18 samples | Mean, mV | Sigma, mV | Range, mV |
 |---|---|---|---|
-| StrongARM | +0.06 | 0.74 | -1.34 to +1.46 |
-| rep_amp | -0.08 | 0.32 | -1.01 to +0.39 |
+| StrongARM | +0.04 | 0.70 | -1.34 to +1.46 |
+| rep_amp | -0.08 | 0.30 | -1.01 to +0.39 |
 
-The 3-sigma offset of the two combined is 2.40 mV, and 2.91 mV with twice rep_amp's sigma, against the 3 mV of the cutoff budget. The sigma of 16 samples is itself uncertain by about a fifth. cal, the pd bench and mismatch samples at the other corners were not run with this comparator.
+The 3-sigma offset of the two combined is 2.29 mV, and 2.76 mV with twice rep_amp's sigma, against the 3 mV of the cutoff budget. The sigma of 18 samples is itself uncertain by about a sixth. cal, the pd bench and mismatch samples at the other corners were not run with this comparator.
