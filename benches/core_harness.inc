@@ -54,6 +54,12 @@ rstb   stb_s   stb   100
 xdut vdda vddd 0 inp inn outp outn vref g0 g1 c0 c1 c2 c3 c4 pd pdt rst stb cmp por_n
 + vigla_core
 
+* The comparator's output latch holds a decision in every operating point.
+* Left to itself Newton lands on its metastable point (cmp and cmpn both
+* near 0.6 V), and the core's operating point at 0 dB then failed in some
+* mismatch samples, so the latch starts from a decided state.
+.nodeset v(cmp)=0 v(xdut.xtune.cmpn)={vddd}
+
 * ADC sampling load, sampling switches held closed, reset held open
 vclk  clk   0 {vdd}
 vclkb clkb  0 0

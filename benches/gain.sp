@@ -6,30 +6,55 @@
 .include $ROOT/benches/replica_search.inc
 
 * Open cap units float on junction leakage alone, and Newton fails on them
-* without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
-* reltol is left at ngspice's default of 1e-3 to shorten the search.
+* without a shunt. 1e11 Ohm per node adds about 20 nA over the macro, and
+* the search sets 1e10 Ohm for the operating points after it.
+* The search runs at reltol 1e-3 to stay short.
 .options method=gear reltol=1e-3 rshunt=1e11
 
 .control
-* gain settings, each kept in a shell variable for the same reason
-alter vg0 dc = 0
-alter vg1 dc = 0
-ac lin 1 200k 200k
-let gdb = db(v(outp) - v(outn))
-set g_0 = "$&gdb"
-alter vg0 dc = $vhi
-ac lin 1 200k 200k
-let gdb = db(v(outp) - v(outn))
-set g_6 = "$&gdb"
-alter vg0 dc = 0
-alter vg1 dc = $vhi
-ac lin 1 200k 200k
-let gdb = db(v(outp) - v(outn))
-set g_12 = "$&gdb"
-alter vg0 dc = $vhi
-ac lin 1 200k 200k
-let gdb = db(v(outp) - v(outn))
-set g_18 = "$&gdb"
+* gain at 200 kHz for each setting, each kept in a shell variable
+* Each operating point starts from scratch. Where Newton fails, the shunt on
+* every node is made stronger, down to 1e8 Ohm, and the point is tried
+* again, because the core at 0 dB failed in some mismatch samples with the
+* search's shunt. The plots are dropped first, so a failed analysis leaves
+* no vector behind.
+foreach setting 0 6 12 18
+  let level0 = ($setting / 6 - 2 * floor($setting / 12)) * $vhi
+  let level1 = floor($setting / 12) * $vhi
+  alter vg0 dc = $&level0
+  alter vg1 dc = $&level1
+  set found = 0
+  foreach shunt 1e10 1e9 1e8
+    if $found = 0
+      option rshunt=$shunt
+      destroy all
+      ac lin 1 200k 200k
+      let points = length(frequency)
+      if points > 0
+        let gdb = db(v(outp) - v(outn))
+        set gain = "$&gdb"
+        set found = 1
+        echo "gain at $setting dB setting: $gain dB with rshunt $shunt"
+      end
+    end
+  end
+  if $found = 0
+    echo "gain: no operating point at the $setting dB setting"
+    quit 1
+  end
+  if $setting = 0
+    set g_0 = "$gain"
+  end
+  if $setting = 6
+    set g_6 = "$gain"
+  end
+  if $setting = 12
+    set g_12 = "$gain"
+  end
+  if $setting = 18
+    set g_18 = "$gain"
+  end
+end
 
 let step6  = $g_6 - $g_0
 let step12 = $g_12 - $g_0

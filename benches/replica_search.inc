@@ -32,7 +32,14 @@ repeat 5
   alter vc1 dc = $&v1
   alter vc0 dc = $&v0
   tran 0.5n 1.725u
+  let decision = -1
   meas tran decision find v(cmp) at=1.72u
+
+  * a step without a decision stops the deck, so that no code is made up
+  if decision < 0
+    echo "replica search: no decision at trial $trialv"
+    quit 1
+  end
   if decision > $vhi / 2
     set code = $trialv
   end
@@ -59,4 +66,9 @@ alter vpd dc = 0
 alter vpdt dc = $vhi
 alter vrst dc = 0
 alter vstb dc = 0
+
+* The core's operating point at 0 dB needs a 1e10 Ohm shunt at ss_cold and
+* in some mismatch samples, and the power-down state at time zero of the
+* search fails with it in others, so it is set only after the search.
+option rshunt=1e10
 .endc

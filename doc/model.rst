@@ -448,10 +448,12 @@ off, as the transistor transients have.
 
 The noise-free figures rise by 12 to 13 dB for each doubling of the
 tones, as a cubic term gives. At 0.4 Vppd each the model reads -85.7 dBc.
-The im3 bench on transistors has given -79.26 dBc at ss_cold, and no
-transistor IM3 at tt has been recorded, so the model's IM3 has not been
-compared with the transistors at one corner. The cubic term is fitted to the
-static transfer of OTA2 alone, and the model has no other nonlinearity.
+The im3 bench on transistors gave -71.96 dBc at tt in the last clean-clone
+sign-off (`signoff run signoff/vigla.toml`, tones of the same size), so the
+model reads about 14 dB below the transistors. The cubic term is fitted to
+the static transfer of OTA2 alone, and the model has no other nonlinearity
+(OTA1, the gain switches and the ADC load's sampling are linear in it), so
+its IM3 shows the slope against amplitude but not the level.
 
 With the noise on, the third-order bins hold the noise of the record and
 not the distortion, so these figures fall as the tones grow. The record is

@@ -162,7 +162,15 @@ With the OTA's own extraction in place of signoff's, cal at tt calibrated to cod
 
 ## 40 AC operating point at ss_cold after the replica search
 
-In the clean-clone sign-off the gain bench gave no value at ss_cold and in 3 of its 10 mismatch samples at tt, and the model bench's core run none at ss_cold. Each ran the five-step search (code 4 at ss_cold) and then lost the AC operating point in Newton, gmin and source stepping. The gain bench had reached it at ss_cold on signoff's extraction at reltol 1e-4. The cause, the OTA's netlist or the looser tolerance, was not separated in this work, and the rows stay on the pending list.
+In the clean-clone sign-off the gain bench gave no value at ss_cold and in 3 of its 10 mismatch samples at tt, and the model bench's core run none at ss_cold. Each ran the five-step search (code 4 at ss_cold) and then lost the AC operating point in Newton, gmin and source stepping. The gain bench had reached it at ss_cold on signoff's extraction at reltol 1e-4. The cause was neither the OTA's netlist alone nor the looser tolerance.
+
+The failing operating point was the core's at 0 dB, the first setting that the gain bench and the model's core run take. 6, 12 and 18 dB converged in every case, and every operating point starts from scratch (a settled transient just before it did not help). With ngspice's transient fallback switched off, dynamic and true gmin stepping ran node voltages to NaN through the rppd models, and source stepping stopped where the ramped vddd crossed the por's threshold. Three things were found in operating-point probes of mismatch sample 5 at tt and of ss_cold, run on copies of the bench's deck that are not kept.
+
+- The project's extraction of the OTA gave each rppd body a node of its own that only capacitors reach (65 nodes, 252 fF, 231 fF of it to vss). The kit's rppd model already carries that capacitance to its bn pin, so layout/extract.tcl now drops those capacitors. The devices are unchanged.
+- The comparator's output latch holds its decision in every operating point, and Newton found it at its metastable point (cmp and cmpn both at 0.61 V). core_harness.inc now sets it to a decided state with a nodeset.
+- Even so the point at 0 dB failed in some samples with 1e11 or 1e10 Ohm of shunt on every node and converged with 1e9 Ohm. The 10 gain mismatch samples with 1e10 Ohm throughout also lost the power-down operating point at time zero of a search step in sample 5, and the failed measure read as a 0, so the search went on to code 7 and the bench printed figures.
+
+replica_search.inc now stops the deck when a step has no decision, and sets the shunt to 1e10 Ohm only after the search. The gain bench and the model's core run try each operating point with 1e10, 1e9 and 1e8 Ohm in turn and print the shunt that converged, and they drop every plot before an analysis, so that a failed one can no longer be read as the previous result (sample 6 had printed a 6 dB step of 0 dB that way). In the probe of sample 5, 1e9 Ohm on every setting moved the steps by 0.006 dB against 1e10 Ohm. `signoff sim signoff/vigla.toml gain model --corner ss_cold --samples 0` then gives steps of 6.021, 12.063 and 18.149 dB at code 4 and fc_err_pct of 1.059.
 
 ## 41 IM3 at ff_hot
 
