@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide crossings \
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings \
         flow logic logic-build model model-sweeps clean
 
 all: netlist rtl layout
@@ -120,6 +120,12 @@ offsets: all
 # StrongARM decisions on the inputs of the first search steps, outside CI
 decide: all
 	signoff sim benches/outside_ci.toml decide --corner tt --samples 0 --out build/decide
+
+# output-stage headroom of both OTAs at their operating point, outside CI.
+# It reads device parameters by instance name, so it runs on the schematic.
+headroom: all
+	signoff sim benches/outside_ci.toml headroom --corner tt,ss_cold,ff_hot \
+	  --samples 0 --schematic -j 2 --out build/headroom
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high

@@ -222,10 +222,11 @@ C {lab_pin.sym} 2320 1650 0 1 {name=l122 lab=ls}
 C {lab_pin.sym} 2280 1620 0 0 {name=l123 lab=nf}
 C {lab_pin.sym} 2320 1620 0 1 {name=l124 lab=vss}
 T {replica of the pair at its current density} 2400 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2320 1740 0 0 {name=RLS w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2320 1740 0 0 {name=RLS w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2320 1710 0 0 {name=l125 lab=ls}
 C {lab_pin.sym} 2320 1770 0 0 {name=l126 lab=lsf}
-T {49 kOhm, about 0.22 V across the tail} 2400 1730 0 0 0.2 0.2 {}
+T {37 kOhm, 0.19 V across the tail at tt. The shift grows with the bias current, and at ff_hot a longer
+resistor left the feed-forward pair in triode at the output's low peak.} 2400 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1860 0 0 {name=MLSF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1830 0 1 {name=l127 lab=lsf}
 C {lab_pin.sym} 2320 1890 0 1 {name=l128 lab=vss}
@@ -274,12 +275,13 @@ C {lab_pin.sym} 3020 810 0 1 {name=l152 lab=ctail}
 C {lab_pin.sym} 2980 780 0 0 {name=l153 lab=cms}
 C {lab_pin.sym} 3020 780 0 1 {name=l154 lab=vss}
 T {sense pair} 3100 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 900 0 0 {name=MC2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 900 0 0 {name=MC2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l155 lab=pb}
 C {lab_pin.sym} 3020 930 0 1 {name=l156 lab=ctail}
 C {lab_pin.sym} 2980 900 0 0 {name=l157 lab=vcm}
 C {lab_pin.sym} 3020 900 0 1 {name=l158 lab=vss}
-T {reference side} 3100 890 0 0 0.2 0.2 {}
+T {reference side, 3 x the sense side. The sinks and the feed-forward share need only a quarter of
+the tail from the sense side, so a 1:1 pair held the outputs 30 to 94 mV below vcm.} 3100 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1020 0 0 {name=MPA l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1050 0 1 {name=l159 lab=pa}
 C {lab_pin.sym} 3020 990 0 1 {name=l160 lab=vdda}
@@ -327,7 +329,7 @@ C {lab_pin.sym} 3020 1830 0 1 {name=l187 lab=dp}
 C {lab_pin.sym} 3020 1890 0 1 {name=l188 lab=csf}
 C {lab_pin.sym} 2980 1860 0 0 {name=l189 lab=ncm}
 C {lab_pin.sym} 3020 1860 0 1 {name=l190 lab=vss}
-T {controlled sink, about 80 uA, half the CMFB's range} 3100 1850 0 0 0.2 0.2 {}
+T {controlled sink, about 70 uA at tt} 3100 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1980 0 0 {name=MCSB l=0.13u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1950 0 1 {name=l191 lab=dn}
 C {lab_pin.sym} 3020 2010 0 1 {name=l192 lab=csf}

@@ -29,7 +29,7 @@ set devices {
     MLSF  nmos   1       0.13    1        foot2    {lsf   pdn   vss}
     MFPD  nmos   1       0.13    1        foot2    {nf    pd    vss}
     MC1   nmos   10      0.5     2        cmpair   {pa    cms   ctail}
-    MC2   nmos   10      0.5     2        cmpair   {pb    vcm   ctail}
+    MC2   nmos   30      0.5     6        cmpair   {pb    vcm   ctail}
     MND   nmos   2       0.13    1        sink     {ncm   ncm   ndf}
     MCSA  nmos   13      0.13    2        sink     {dp    ncm   csf}
     MCSB  nmos   13      0.13    2        sink     {dn    ncm   csf}
@@ -56,7 +56,7 @@ set devices {
     RCB   rppd   0.5     194     6        rcm      {o1b   gl}
     RFA   rppd   0.5     583.6   18       rff      {fa    nf}
     RFB   rppd   0.5     583.6   18       rff      {fb    nf}
-    RLS   rppd   0.5     95      3        rls      {ls    lsf}
+    RLS   rppd   0.5     72      3        rls      {ls    lsf}
     RSA   rppd   0.5     194     6        rsense   {outp  cms}
     RSB   rppd   0.5     194     6        rsense   {outn  cms}
     ROP   rppd   3       1       1        rout     {dp    outp}
