@@ -275,13 +275,14 @@ C {lab_pin.sym} 3020 810 0 1 {name=l152 lab=ctail}
 C {lab_pin.sym} 2980 780 0 0 {name=l153 lab=cms}
 C {lab_pin.sym} 3020 780 0 1 {name=l154 lab=vss}
 T {sense pair} 3100 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 900 0 0 {name=MC2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 900 0 0 {name=MC2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l155 lab=pb}
 C {lab_pin.sym} 3020 930 0 1 {name=l156 lab=ctail}
 C {lab_pin.sym} 2980 900 0 0 {name=l157 lab=vcm}
 C {lab_pin.sym} 3020 900 0 1 {name=l158 lab=vss}
-T {reference side, 3 x the sense side. The sinks and the feed-forward share need only a quarter of
-the tail from the sense side, so a 1:1 pair held the outputs 30 to 94 mV below vcm.} 3100 890 0 0 0.2 0.2 {}
+T {reference side, 2 x the sense side. The sinks and the feed-forward share need only a quarter of
+the tail from the sense side, so a 1:1 pair held the outputs 30 to 94 mV below vcm. A 1:3 pair
+centred them but cost 10 dB of IM3 at ss_cold.} 3100 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1020 0 0 {name=MPA l=0.25u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1050 0 1 {name=l159 lab=pa}
 C {lab_pin.sym} 3020 990 0 1 {name=l160 lab=vdda}

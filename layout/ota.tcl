@@ -29,7 +29,7 @@ set devices {
     MLSF  nmos   1       0.13    1        foot2    {lsf   pdn   vss}
     MFPD  nmos   1       0.13    1        foot2    {nf    pd    vss}
     MC1   nmos   10      0.5     2        cmpair   {pa    cms   ctail}
-    MC2   nmos   30      0.5     6        cmpair   {pb    vcm   ctail}
+    MC2   nmos   20      0.5     4        cmpair   {pb    vcm   ctail}
     MND   nmos   2       0.13    1        sink     {ncm   ncm   ndf}
     MCSA  nmos   13      0.13    2        sink     {dp    ncm   csf}
     MCSB  nmos   13      0.13    2        sink     {dn    ncm   csf}

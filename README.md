@@ -90,6 +90,7 @@ The runs below are kept outside CI, and the design review records their results.
 | `make offsets` | rep_amp and StrongARM input offsets, 20 fixed-seed samples at tt |
 | `make ramp` | the whole macro on a 20 us supply ramp with en tied high |
 | `make decide` | StrongARM decisions and decision delay on the inputs of the first search steps at tt |
+| `make headroom` | margins of the OTAs' feed-forward pair and tail at a 0.2 V output peak, from the operating point at tt, ss_cold and ff_hot on the schematic |
 | `make plot` | renews doc/ota_layout.png from the drawn OTA |
 | `make model-sweeps CORNER=c` | the model's cutoff over all 32 codes, IM3 against tone amplitude and the gain steps over codes (doc/model.rst) |
 

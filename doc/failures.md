@@ -176,29 +176,34 @@ With the model at its 10 ps forward-Euler step, the Verilator logic bench had no
 
 The IM3 row at ff_hot (section 41) was lost in the output stage of the OTAs. Each output swings 0.2 V either side of its common mode at the bench's peak, and at the low peak the feed-forward pair (MFA, MFB) must still hold its drain a saturation voltage above its source (fts). At ff_hot two effects took that room away. The CMFB's sense pair was 1:1, but the output sinks and the feed-forward share need only about a quarter of the CMFB tail from the sense side, so the pair balanced with the outputs below vcm, by 30 mV at ss_cold, 54 mV at tt and 94 mV at ff_hot. The level shift that sets fts is MPS's current in RLS, and that current follows the bias current, so fts rose from 0.14 V at ss_cold to 0.34 V at ff_hot.
 
-`make headroom` (benches/headroom.sp) takes the operating point of the filter on the schematic at code 16 and 0 dB and prints what is left at the low peak. The figures of OTA2 before and after the change are given below. OTA1 differs from OTA2 by at most 4 mV in every column.
+RLS is now 72 um (37 kOhm, from 95 um and 49 kOhm). A shorter RLS would take the feed-forward tail (MFT) out of saturation at ss_cold, where about 9 mV is left. MC2 was first made three times MC1 (30 um in 6 fingers), which centred the outputs on vcm at every corner, and then twice MC1 (20 um in 4 fingers), which is the present design. The CMFB's tail and mirrors are unchanged, and the sense side carried about the same share of the tail before, so its range and loop gain stay as they were and only its balance point moved. layout/ota.tcl draws the same sizes.
 
-| Corner | Output CM against vcm | fts | Pair margin at the low peak | Tail (MFT) margin |
+`make headroom` (benches/headroom.sp) takes the operating point of the filter on the schematic at code 16 and 0 dB and prints what is left at the low peak. The figures of OTA2 are given below for the three designs. OTA1 differs from OTA2 by less than 5 mV in every column.
+
+| Corner | Design | Output CM against vcm | fts | Pair margin at the low peak | Tail (MFT) margin |
+|---|---|---|---|---|---|
+| tt | before | -53.9 mV | 0.224 V | -10.7 mV | 72.1 mV |
+| tt | MC2 3 x MC1 | +4.0 mV | 0.191 V | 82.1 mV | 37.5 mV |
+| tt | MC2 2 x MC1 | -13.7 mV | 0.188 V | 67.3 mV | 34.7 mV |
+| ss_cold | before | -30.2 mV | 0.144 V | 68.2 mV | 31.0 mV |
+| ss_cold | MC2 3 x MC1 | +8.9 mV | 0.124 V | 128.0 mV | 10.2 mV |
+| ss_cold | MC2 2 x MC1 | -3.6 mV | 0.122 V | 117.2 mV | 8.6 mV |
+| ff_hot | before | -94.4 mV | 0.342 V | -163.1 mV | 137.4 mV |
+| ff_hot | MC2 3 x MC1 | -4.7 mV | 0.291 V | -17.3 mV | 84.1 mV |
+| ff_hot | MC2 2 x MC1 | -31.3 mV | 0.286 V | -39.3 mV | 79.4 mV |
+
+Each bench below ran alone at one corner with `signoff sim signoff/vigla.toml BENCH --corner CORNER --samples 0`, on the OTA's own extraction unless the row says schematic. The "before" figures come from the last clean-clone sign-off, except the schematic figure of im3, which is section 41's. A dash marks a run that was not made.
+
+| Row | Corner | Before | MC2 3 x MC1 | MC2 2 x MC1 |
 |---|---|---|---|---|
-| tt, before | -53.9 mV | 0.224 V | -10.7 mV | 72.1 mV |
-| ss_cold, before | -30.2 mV | 0.144 V | 68.2 mV | 31.0 mV |
-| ff_hot, before | -94.4 mV | 0.342 V | -163.1 mV | 137.4 mV |
-| tt, after | +4.0 mV | 0.191 V | 82.1 mV | 37.5 mV |
-| ss_cold, after | +8.9 mV | 0.124 V | 128.0 mV | 10.2 mV |
-| ff_hot, after | -4.7 mV | 0.291 V | -17.3 mV | 84.1 mV |
+| im3 | ff_hot | -55.14 dBc (-56.88 on the schematic) | -69.26 dBc | -67.36 dBc |
+| im3 | tt | -71.96 dBc | -69.51 dBc | -71.18 dBc |
+| im3 | ss_cold | -74.71 dBc | -64.78 dBc | -69.94 dBc |
+| stab, least DM and CM margin | ss_cold | 60.1 and 82.1 deg | 59.92 and 79.24 deg | 59.90 and 80.31 deg |
+| noise | ff_hot | 18.27 nV/rtHz | 18.30 nV/rtHz | - |
+| pd | ff_hot | 1.353 uA | 1.353 uA | - |
+| recovery | ss_cold | 0.491 % | 0.143 % | 0.168 % |
+| power (cal) | tt | 1.745 mW | 1.806 mW on the schematic | - |
+| OTA loop (signoff/ota.toml), DM margin at tt, ss_cold, ff_hot | | 65.0, 60.7, 70.7 deg | 63.39, 59.63, 67.36 deg | 63.52, 59.60, 67.60 deg |
 
-MC2 is now three times MC1 (30 um in 6 fingers), so the CMFB balances at vcm with a quarter of its tail in the sense side. Its tail and mirrors are unchanged, and the sense side carried the same share of the tail before, so the CMFB's range and loop gain stay as they were and only its balance point moved. RLS is 72 um (37 kOhm, from 95 um and 49 kOhm). A shorter RLS would take the feed-forward tail out of saturation at ss_cold, where 10 mV is left. layout/ota.tcl draws the same sizes. Each bench below ran alone at one corner with `signoff sim signoff/vigla.toml BENCH --corner CORNER --samples 0`, on the OTA's own extraction unless the row says schematic.
-
-| Row | Corner | Before | After |
-|---|---|---|---|
-| im3 | ff_hot | -55.14 dBc (-56.88 on the schematic) | -69.26 dBc |
-| im3 | tt | -71.96 dBc | -69.51 dBc |
-| im3 | ss_cold | -74.71 dBc | -64.78 dBc |
-| stab, least DM and CM margin | ss_cold | 60.1 and 82.1 deg | 59.92 and 79.24 deg |
-| noise | ff_hot | 18.27 nV/rtHz | 18.30 nV/rtHz |
-| pd | ff_hot | 1.353 uA | 1.353 uA |
-| recovery | ss_cold | 0.491 % | 0.143 % |
-| power (cal) | tt | 1.745 mW | 1.806 mW on the schematic |
-| OTA loop, DM margin (signoff/ota.toml) | tt, ss_cold, ff_hot | 65.0, 60.7, 70.7 deg | 63.39, 59.63, 67.36 deg |
-
-The "before" figures come from the last clean-clone sign-off, except the schematic figure of im3, which is section 41's. `signoff run signoff/ota.toml` passed with zero DRC errors and an LVS match. On the OTA's extraction the cal bench at tt stopped at 3.23 us, during the search, with "timestep too small" at node inp, so its extracted figures are missing. On the schematic it calibrated to code 13 (2.0198 MHz, 6.532 us wake-up, 0.976 dB of mask margin). IM3 at ss_cold lost 10 dB and misses the stretch row there, and IM3 at tt lost 2.5 dB. Neither was run on the schematic after the change. Mismatch samples, the gain and bias benches, the model bench and the other corners of cal, stab, noise, pd and recovery were not run.
+With MC2 three times MC1, IM3 at ss_cold lost 10 dB and missed the stretch row there, and the cause was not found. IM3 at ss_cold is steep in the output common mode. With MC2 twice MC1 the outputs sit a little below vcm, and IM3 at ss_cold comes back to -69.94 dBc for 1.9 dB at ff_hot. `signoff run signoff/ota.toml` passed with zero DRC errors and an LVS match for both designs. On the OTA's extraction with MC2 three times MC1 the cal bench at tt stopped at 3.23 us, during the search, with "timestep too small" at node inp, so its extracted figures are missing. On the schematic it calibrated to code 13 (2.0198 MHz, 6.532 us wake-up, 0.976 dB of mask margin). The cal bench was not run with the present design. Mismatch samples, the gain and bias benches, the model bench and the other corners of cal, stab, noise, pd and recovery were not run.
