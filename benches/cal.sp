@@ -35,10 +35,9 @@ bsig sigd 0 v = time < {t_tones} ? {dc_in} : {tone} * (
 * Newton only, so a failed operating point stops the run
 optran 1 1 1 0 1u 0
 
-* ngspice cuts trtol to 1 once XSPICE devices are present. The bridges here
-* carry logic levels only, so the usual truncation tolerance is restored,
-* which takes 40% fewer time points.
-set xtrtol=7
+* ngspice cuts trtol to 1 once XSPICE devices are present, and it is left
+* there. With trtol at 7 the StrongARM's regeneration was integrated too
+* coarsely, and it decided 0 on +7 mV at the third search step.
 
 tran 1n $&t_stop 0 2n
 

@@ -7,38 +7,26 @@
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro, and
-* the search sets 1e10 Ohm for the operating points after it.
+* the search sets 1e9 Ohm for the operating points after it.
 * The search runs at reltol 1e-3 to stay short.
 .options method=gear reltol=1e-3 rshunt=1e11
 
 .control
 * gain at 200 kHz for each setting, each kept in a shell variable
-* Each operating point starts from scratch. Where Newton fails, the shunt on
-* every node is made stronger, down to 1e8 Ohm, and the point is tried
-* again, because the core at 0 dB failed in some mismatch samples with the
-* search's shunt. The plots are dropped first, so a failed analysis leaves
-* no vector behind.
+* The plots are dropped before each analysis, so that a failed one leaves no
+* vector behind to be read as its result.
 foreach setting 0 6 12 18
   let level0 = ($setting / 6 - 2 * floor($setting / 12)) * $vhi
   let level1 = floor($setting / 12) * $vhi
   alter vg0 dc = $&level0
   alter vg1 dc = $&level1
-  set found = 0
-  foreach shunt 1e10 1e9 1e8
-    if $found = 0
-      option rshunt=$shunt
-      destroy all
-      ac lin 1 200k 200k
-      let points = length(frequency)
-      if points > 0
-        let gdb = db(v(outp) - v(outn))
-        set gain = "$&gdb"
-        set found = 1
-        echo "gain at $setting dB setting: $gain dB with rshunt $shunt"
-      end
-    end
-  end
-  if $found = 0
+  destroy all
+  ac lin 1 200k 200k
+  let points = length(frequency)
+  if points > 0
+    let gdb = db(v(outp) - v(outn))
+    set gain = "$&gdb"
+  else
     echo "gain: no operating point at the $setting dB setting"
     quit 1
   end

@@ -67,8 +67,9 @@ alter vpdt dc = $vhi
 alter vrst dc = 0
 alter vstb dc = 0
 
-* The core's operating point at 0 dB needs a 1e10 Ohm shunt at ss_cold and
-* in some mismatch samples, and the power-down state at time zero of the
-* search fails with it in others, so it is set only after the search.
-option rshunt=1e10
+* The core's operating point at 0 dB failed in Newton at ss_cold and in
+* some mismatch samples with 1e11 or 1e10 Ohm of shunt on every node, and
+* the power-down state at time zero of a search step failed with 1e10 Ohm
+* in another, so 1e9 Ohm is set only after the search.
+option rshunt=1e9
 .endc

@@ -9,7 +9,7 @@
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro, and
-* the search sets 1e10 Ohm for the operating points after it.
+* the search sets 1e9 Ohm for the operating points after it.
 * The search runs at reltol 1e-3 to stay short.
 .options method=gear reltol=1e-3 rshunt=1e11
 
@@ -21,27 +21,10 @@ let last = length(time) - 1
 let cm = (v(outp)[last] + v(outn)[last]) / 2 - v(xdut.vcm)[last]
 echo "core_output_cm_offset = $&cm"
 
-* response against the 200 kHz gain, 200 points a decade
-* As in the gain bench, a failed operating point is tried again with a
-* stronger shunt, and the plots are dropped first so that a failed analysis
-* leaves nothing to measure.
-set found = 0
-foreach shunt 1e10 1e9 1e8
-  if $found = 0
-    option rshunt=$shunt
-    destroy all
-    ac dec 200 100k 20Meg
-    let points = length(frequency)
-    if points > 0
-      set found = 1
-      echo "core response with rshunt $shunt"
-    end
-  end
-end
-if $found = 0
-  echo "core: no operating point for the response"
-  quit 1
-end
+* response against the 200 kHz gain, 200 points a decade, with the search's
+* plots dropped so that a failed analysis leaves nothing to measure
+destroy all
+ac dec 200 100k 20Meg
 let gdb = db(v(outp) - v(outn))
 meas ac g200_db find gdb at=200k
 let target = g200_db - 3
