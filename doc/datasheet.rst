@@ -203,8 +203,14 @@ The table below holds every row of the specification and the project's
 recovery row, with its limit and its figure at each corner. The figures come
 from one sign-off of a clean clone (``bash .ci/run``, which runs
 ``signoff run signoff/vigla.toml`` and ``signoff run signoff/ota.toml``),
-from the bench named in the last column, unless a note says otherwise. An
-empty cell is a corner at which the row is not judged. A figure outside its
+from the bench named in the last column, unless a note says otherwise. The
+gain steps and the model's cutoff come from single runs made after it
+(``signoff sim signoff/vigla.toml gain --corner tt,ss_cold,ff_hot --samples
+10`` and ``signoff sim signoff/vigla.toml model --corner tt,ss_cold,ff_hot``),
+once those benches took a 1e9 Ohm shunt for their small-signal operating
+points; the sign-off itself judged them without a value. The cal figures are
+from the sign-off, which ran cal at a truncation tolerance of 7 (see section
+7). An empty cell is a corner at which the row is not judged. A figure outside its
 limit, or a run that gave none, is marked unmet.
 
 The source column names the view that gave the figure:
@@ -235,15 +241,15 @@ The source column names the view that gave the figure:
    * - cutoff
      - Cutoff after calibration
      - 1.9 to 2.1 MHz
-     - 2.0973
-     - 1.9258
-     - 1.9692
+     - 2.0949
+     - 1.9211
+     - 1.9413
      - extracted
      - cal
    * - cutoff_mismatch
      - Cutoff after calibration, 6 mismatch samples
      - 1.9 to 2.1 MHz
-     - unmet, 1.9673 to 2.1005
+     - unmet, 2.0123 to 2.1001
      -
      -
      - extracted
@@ -251,17 +257,17 @@ The source column names the view that gave the figure:
    * - im3
      - In-band IM3 at 0 dB gain, two tones of 0.4 Vppd at 0.8 and 0.9 MHz
      - at most -60 dBc
-     - -71.96
-     - -74.71
-     - unmet, -55.14
+     - -70.70
+     - -69.95
+     - -67.38
      - extracted
      - im3
    * - im3_stretch
      - In-band IM3, stretch goal (gates nothing)
      - at most -66 dBc
-     - -71.96
-     - -74.71
-     - unmet, -55.14
+     - -70.70
+     - -69.95
+     - -67.38
      - extracted
      - im3
    * - noise
@@ -269,15 +275,15 @@ The source column names the view that gave the figure:
        excluded
      - at most 25 nV/rtHz
      - 15.81
-     - 14.59
-     - 18.27
+     - 14.62
+     - 18.28
      - extracted
      - noise
    * - step6
      - 6 dB step at 200 kHz against 0 dB
      - 5.6 to 6.4 dB
      - 5.999
-     - unmet, no value
+     - 6.022
      - 5.975
      - extracted
      - gain
@@ -285,7 +291,7 @@ The source column names the view that gave the figure:
      - 12 dB step at 200 kHz against 0 dB
      - 11.6 to 12.4 dB
      - 11.999
-     - unmet, no value
+     - 12.066
      - 11.926
      - extracted
      - gain
@@ -293,14 +299,14 @@ The source column names the view that gave the figure:
      - 18 dB step at 200 kHz against 0 dB
      - 17.6 to 18.4 dB
      - 17.999
-     - unmet, no value
-     - 17.830
+     - 18.155
+     - 17.831
      - extracted
      - gain
    * - step_mismatch
      - Largest gain-step error, 10 mismatch samples
      - at most 0.4 dB
-     - unmet, 0.065 in 7 samples, no value in 3
+     - unmet, 0.064 in 9 samples, no value in sample 10
      -
      -
      - extracted
@@ -316,7 +322,7 @@ The source column names the view that gave the figure:
    * - power
      - Active power
      - at most 3 mW
-     - 1.745
+     - 1.788
      -
      -
      - extracted
@@ -326,7 +332,7 @@ The source column names the view that gave the figure:
      - at most 2 uA
      - 0.211
      - 0.196
-     - 1.353
+     - 1.357
      - extracted
      - pd
    * - printed
@@ -334,13 +340,13 @@ The source column names the view that gave the figure:
      - none (uA)
      - 0.906
      - 0.823
-     - 2.807
+     - 2.813
      - extracted
      - pd
    * - function_tt
      - Calibrated response inside its mask, whole macro with logic
      - at least 0 dB
-     - 0.987
+     - 0.981
      -
      -
      - extracted
@@ -348,59 +354,59 @@ The source column names the view that gave the figure:
    * - function
      - Calibrated response inside its mask, whole macro with logic
      - at least 0 dB
-     - 0.987
+     - 0.981
      - 0.975
-     - 0.937
+     - 0.935
      - extracted
      - cal
    * - stability_dm
      - Least differential phase margin of every amplifier loop
      - at least 55 deg
-     - 65.4
-     - 60.1
-     - 70.7
+     - 63.9
+     - 59.9
+     - 68.1
      - extracted
      - stab
    * - stability_cm
      - Least common-mode phase margin of every CMFB loop
      - at least 45 deg
-     - 83.1
-     - 82.1
-     - 88.2
+     - 81.1
+     - 80.2
+     - 85.9
      - extracted
      - stab
    * - ota_stability_dm
      - Differential phase margin of one OTA in an integrator's feedback
        network, worst code and gain
      - at least 55 deg
-     - 65.0
-     - 60.7
-     - 70.7
+     - 63.5
+     - 59.6
+     - 67.6
      - signoff extraction
      - loop [#ota]_
    * - startup
      - Bias start-up from en or a supply ramp, to within 5% of final
      - at most 400 ns
-     - 53.3
-     - 45.4
+     - 53.4
+     - 45.9
      - 36.6
      - extracted
-     - bias [#bias]_
+     - bias
    * - recovery
      - Output back within 1% of its undisturbed value after outputs held
        at either rail and a supply dip to 0.3 V
      - at most 1 %
-     - 0.148
-     - 0.491
-     - 0.171
+     - 0.168
+     - 0.168
+     - 0.046
      - extracted
      - recovery
    * - model_cutoff
      - Model cutoff against the transistors at the same corner and code
      - within +-3 %
-     - +1.272
-     - unmet, no value
-     - +1.614
+     - +1.325
+     - +1.235
+     - +1.620
      - model and extracted
      - model
    * - logic_bench
@@ -453,10 +459,6 @@ The source column names the view that gave the figure:
      - flow
 
 .. [#ota] From ``signoff run signoff/ota.toml``, which ended SIGNOFF PASS.
-.. [#bias] The sign-off's bias run stopped at ss_cold with "timestep too
-   small" at reltol 1e-3. The bench has run at reltol 1e-4 since, and these
-   figures come from ``signoff sim signoff/vigla.toml bias --corner
-   tt,ss_cold,ff_hot`` after the sign-off.
 
 The cutoff is the -3 dB frequency against the 200 kHz gain, taken from a
 multitone after calibration. The mask of rows function_tt and function holds
@@ -613,51 +615,49 @@ is cut while a binding row is among them.
    * - Item
      - State
    * - Cutoff with mismatch
-     - One of the six samples ends above 2.1 MHz. The comparator decides
-       14 to 20 ns after its strobe, so the last search steps can go either
-       way at a few millivolts. In the cal bench at tt on the schematic, at
-       reltol 1e-3, it turned +7.3 mV into a 0 at the third step, where the
-       same deck at reltol 1e-4 decided 1. The comparator has not yet been
-       made to decide within a few nanoseconds.
-   * - IM3 at ff_hot
-     - The row is missed at ff_hot with the extracted OTA and also with its
-       schematic (-56.88 dBc). The OTA's loop gain at 1 MHz at ff_hot has
-       not been reworked since the CMFB tail and the output sinks were
-       doubled.
-   * - Gain steps at ss_cold, and with mismatch
-     - After the replica search (code 4) the AC operating point fails in
-       Newton, gmin and source stepping, so the gain bench gives no value
-       at ss_cold and in 3 of the 10 samples.
-   * - Model cutoff at ss_cold
-     - The model bench's core run fails at ss_cold for the same operating
-       point. While it does, the planted C2 code-order fault is not judged
-       by signoff. In a single-bench run at tt it moved the row to
-       -25.157 %.
-   * - Model noise
-     - The model's noise level has not been held against the noise bench.
+     - One of the six samples ended at 2.1001 MHz in the last sign-off. That
+       run still integrated the comparator's regeneration at a truncation
+       tolerance of 7, at which it decided 0 on +7.2 mV at the third search
+       step at tt. The cal bench now keeps the tolerance at 1, and its
+       samples have not been rerun.
+   * - Cal rows at the new tolerance
+     - Cutoff, wake-up, power and the mask rows were met in the last
+       sign-off at a tolerance of 7 and stay listed until cal has run whole
+       at 1.
+   * - Gain steps with mismatch
+     - At 1e9 Ohm of shunt, sample 10's operating point at 0 dB still
+       fails. The other nine samples give at most 0.064 dB.
    * - Power-down goal
      - The 2 uA limit is met. A goal of 1 uA at ff_hot is not, because each
        OTA leaks about 250 nA through its wide header and common-source
        devices, rep_amp about 200 nA and por 220 nA.
    * - Crossings
-     - ``make crossings`` gave a least differential phase margin of
-       54.5 deg at ss, -40 C, 1.08 V with bcs passives, and a recovery
-       error of 123 % there and of 21.9 % at ss, 125 C, 1.08 V (the
-       vdda-start case). These ran on the schematic at reltol 1e-4 and have
-       not been rerun.
+     - ``make crossings`` has not been rerun since the OTA and the
+       comparator changed. Its last run gave a least differential phase
+       margin of 54.5 deg at ss, -40 C, 1.08 V with bcs passives, and a
+       recovery error of 123 % there and of 21.9 % at ss, 125 C, 1.08 V.
    * - Recovery cycle
      - The recovery row is met at every corner on the extracted OTA at
        reltol 1e-3. The schematic at reltol 1e-4 had cycled at ss_cold
        (81.1 %) with the outputs released from vdda, and whether the cycle
        has left the circuit is not established.
+   * - Stability bench operating point
+     - One operating point of the stab bench is reached only through
+       ngspice's transient fallback.
+   * - Model
+     - The model's noise level has not been held against the noise bench,
+       and its IM3 reads about 14 dB below the transistors at tt.
+   * - IM3 bench tolerance
+     - The im3 bench still runs at a truncation tolerance of 7, so its
+       search may end a code or two from the right one.
    * - Extraction difference
      - In one open-loop bench at tt, signoff's extraction of the OTA gives
        69.1 dB of DC gain and 0.538 V of output common mode, where the
        schematic and the project's extraction give 57.3 dB and 0.544 V. The
        cause is not found.
    * - Offsets
-     - ``make offsets`` was stopped after 11 of its 20 samples, and no
-       offset sigma is claimed.
+     - ``make offsets`` was stopped after 18 of its 20 samples. Over those
+       18 the StrongARM's sigma is 0.70 mV and rep_amp's 0.30 mV.
    * - Supply ramp
      - The whole macro on a supply ramp with en tied high (``make ramp``)
        has run at tt only, with the first circuit and an earlier replica

@@ -231,9 +231,13 @@ below was shown by a run or a reading.
        1 MHz at 39.5 dB.
      - serious
      - The same CMFB change. A filter-only two-tone deck at ss_cold read
-       -57.3 dBc before and -79.6 dBc after it; that deck is not kept. The
-       last clean-clone sign-off reads -74.71 dBc at ss_cold but -55.14 dBc
-       at ff_hot (-56.88 dBc on the schematic), which is open.
+       -57.3 dBc before and -79.6 dBc after it; that deck is not kept. At
+       ff_hot the feed-forward pair then left saturation at the output's
+       low peak (-55.14 dBc). The CMFB's reference side is now twice its
+       sense side and RLS is 72 um, so the outputs sit near vcm and the
+       pair keeps its headroom (``make headroom``, Vigla design failures,
+       section 44). The last clean-clone sign-off reads -70.70, -69.95 and
+       -67.38 dBc at tt, ss_cold and ff_hot.
      - Rows im3 and im3_stretch, im3 bench.
    * - F3
      - The ADC load's hold capacitors kept their last sample, so the OTA

@@ -19,37 +19,39 @@ Vigla is an analog IP macro on IHP SG13G2: the I-path channel-select filter of a
 
 ## 2 Results
 
-The figures below come from one sign-off run of a clean clone (`bash .ci/run`, which runs `signoff run` on both configurations), unless a row says otherwise. The OTA is drawn and every bench of the filter simulates its extraction by layout/extract.tcl (fingers merged, capacitance only), which signoff matches against the schematic first. The other cells are simulated from their schematics. `signoff run signoff/ota.toml` ended SIGNOFF PASS: DRC 0 errors, LVS match, 36933 um² and a differential phase margin in the integrator of 65.0, 60.7 and 70.7 deg at tt, ss_cold and ff_hot on signoff's own extraction. `signoff run signoff/vigla.toml` ended with the rows marked open below, each on the pending list, `signoff/pending`.
+The figures below come from one sign-off run of a clean clone (`bash .ci/run`, which runs `signoff run` on both configurations) unless the note says otherwise. The OTA is drawn, and every bench of the filter simulates the project's extraction of it; the other analog cells are simulated from their schematics. After that run the gain, noise and model benches moved to a 1e9 Ohm shunt for their small-signal operating points and cal to a truncation tolerance of 1 (Vigla design failures, sections 40 and 45). Figures marked "single run" come from `signoff sim signoff/vigla.toml BENCH --corner tt,ss_cold,ff_hot` after those changes.
 
 | Row | Limit | tt | ss_cold | ff_hot | Note |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0973 | 1.9258 | 1.9692 | met |
-| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 1.9673 to 2.1005 | | | open: sample 5 |
+| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0949 | 1.9211 | 1.9413 | met in the sign-off, codes 11, 7 and 25; see below for tt at trtol 1 |
+| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 2.0123 to 2.1001 | | | open: sample 5, before the trtol change |
 | Wake-up | at most 10 us | 6.532 | 6.532 | 6.532 | met |
-| Active power | at most 3 mW | 1.745 | | | met |
-| Response mask margin | at least 0 dB | 0.987 | 0.975 | 0.937 | met |
-| In-band IM3 | at most -60 dBc | -71.96 | -74.71 | -55.14 | open at ff_hot (-56.88 on the schematic) |
-| Input noise at 500 kHz, 18 dB | at most 25 nV/rtHz | 15.81 | 14.59 | 18.27 | met |
-| 6 / 12 / 18 dB steps | within 0.4 dB | 5.999 / 11.999 / 17.999 | no value | 5.975 / 11.926 / 17.830 | open at ss_cold |
-| Largest step error, 10 samples | at most 0.4 dB | 0.065 in 7 samples | | | open: 3 samples give no value |
-| Power-down current, analog macro | at most 2 uA | 0.211 | 0.196 | 1.353 | met |
-| Least DM phase margin | at least 55 deg | 65.4 | 60.1 | 70.7 | met |
-| Least CM phase margin | at least 45 deg | 83.1 | 82.1 | 88.2 | met |
-| Bias start-up | at most 400 ns | 53.3 | 45.4 | 36.6 | met; single-bench runs at reltol 1e-4 after the sign-off (see below) |
-| Recovery (own row) | at most 1 % | 0.148 | 0.491 | 0.171 | met |
-| Model cutoff against transistors | within 3 % | +1.272 | no value | +1.614 | open at ss_cold |
+| Active power | at most 3 mW | 1.788 | | | met |
+| Response mask margin | at least 0 dB | 0.981 | 0.975 | 0.935 | met |
+| In-band IM3 | at most -60 dBc | -70.70 | -69.95 | -67.38 | met, and the -66 dBc stretch too |
+| Input noise at 500 kHz, 18 dB | at most 25 nV/rtHz | 15.81 | 14.62 | 18.28 | met (single run; the sign-off gave the same to 0.01) |
+| 6 / 12 / 18 dB steps | within 0.4 dB | 5.999 / 11.999 / 17.999 | 6.022 / 12.066 / 18.155 | 5.975 / 11.926 / 17.831 | met (single run, codes 13, 4 and 23) |
+| Largest step error, 10 samples | at most 0.4 dB | 0.064 in 9 samples | | | open: sample 10 gives no value (single run) |
+| Power-down current, analog macro | at most 2 uA | 0.211 | 0.196 | 1.357 | met |
+| Least DM phase margin | at least 55 deg | 63.9 | 59.9 | 68.1 | met |
+| Least CM phase margin | at least 45 deg | 81.1 | 80.2 | 85.9 | met |
+| Bias start-up | at most 400 ns | 53.4 | 45.9 | 36.6 | met |
+| Recovery (own row) | at most 1 % | 0.168 | 0.168 | 0.046 | met |
+| Model cutoff against transistors | within 3 % | +1.325 | +1.235 | +1.620 | met (single run of the model bench) |
 | Logic bench failures | 0 | 0 | | | met |
 | Reset test unknowns | 0 | 0 | | | met |
 | Routed logic, DRC / setup / hold | 0 / at least 0 / at least 0 ns | 0 / 19.28 / 0.091 | | | met, slow and fast Liberty with 5% derate |
 | Logic leakage (reported) | none | 46.2 nW | | | typical Liberty, with the interface cells |
 
-The whole macro draws 0.906, 0.823 and 2.807 uA in power-down with its logic (ipd_macro_ua). The model figures come from the model bench (Vigla real-number filter model); every other figure comes from transistors.
+The OTA alone (`signoff run signoff/ota.toml`, signoff's own extraction) ended SIGNOFF PASS: DRC and LVS clean, and its loop row met. The model figures come from the model bench (Vigla real-number filter model); every other figure comes from transistors.
 
-The cutoff rows depend on the comparator: at reltol 1e-3 in the whole macro the StrongARM turned +7.3 mV into a 0 at the third search step at tt (Vigla design failures, section 39). The gain steps at ss_cold and in three samples, and the model's transistor run at ss_cold, lose their AC operating point after the replica search. In the sign-off the bias bench's supply-ramp case stopped at ss_cold with "timestep too small" at reltol 1e-3. The bench is back at 1e-4, and `signoff sim signoff/vigla.toml bias --corner tt,ss_cold,ff_hot` then gave the start-up figures in the table, in 6 minutes for the three corners.
+In the sign-off the cal bench still raised ngspice's truncation tolerance to 7, and at that setting the StrongARM decided 0 on +7.2 mV at the third search step at tt, so cal calibrated to code 11 where the gain bench's search found 13 (Vigla design failures, section 45). The gain steps gave figures in every run of that sign-off but were judged without a value, because the first operating point at 0 dB had failed before a stronger shunt was tried; the single runs above take 1e9 Ohm at once.
+
+With the truncation tolerance at 1, `signoff sim signoff/vigla.toml cal --corner tt --samples 0` calibrated to code 13 and gave 2.012 MHz, 0.973 dB of mask margin, 1.788 mW and a 6.532 us wake-up, in 30 minutes on a loaded machine; cal at the other corners and its mismatch samples have not been run at that tolerance. In the single gain run, sample 10's operating point at 0 dB still failed at 1e9 Ohm.
 
 ### 2.1 Run time
 
-The filter's sign-off spent 3026 s in its spec stage and 501 s on its planted faults on 8 cores, and the whole of `bash .ci/run` took 60 minutes, against CI's aim of 30. In single-bench runs at tt with a few other runs beside them, cal took 12 to 17 minutes (it runs nine times with its mismatch samples), im3 15 minutes (three runs), gain about 3 minutes (13 runs), and every other bench 5 to 10 minutes; with eight runs on eight cores each run takes up to twice as long. The whole-macro transients set the time: the ADC's sampling and reset edges hold the time step near 0.5 ns over 19.5 us (cal) and 17.5 us (im3). Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`.
+The clean clone's `bash .ci/run` took 68 minutes on 8 cores, with some other runs beside it: the filter's sign-off spent 3278 s in its spec stage and 765 s on its planted faults, against CI's aim of 30 minutes. In single-bench runs at tt with a few other runs beside them, cal took 12 to 17 minutes at a truncation tolerance of 7 and 30 minutes at 1, its present setting (it runs nine times with its mismatch samples, so the next whole run will be longer), im3 15 minutes (three runs), gain about 3 minutes (13 runs), and every other bench 5 to 10 minutes; with eight runs on eight cores each run takes up to twice as long. The whole-macro transients set the time: the ADC's sampling and reset edges hold the time step near 0.5 ns over 19.5 us (cal) and 17.5 us (im3). Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`.
 
 ## 3 Ports
 

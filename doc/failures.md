@@ -170,7 +170,7 @@ The failing operating point was the core's at 0 dB, the first setting that the g
 - The comparator's output latch holds its decision in every operating point, and Newton found it at its metastable point (cmp and cmpn both at 0.61 V). core_harness.inc now sets it to a decided state with a nodeset.
 - Even so the point at 0 dB failed in some samples with 1e11 or 1e10 Ohm of shunt on every node and converged with 1e9 Ohm. The 10 gain mismatch samples with 1e10 Ohm throughout also lost the power-down operating point at time zero of a search step in sample 5, and the failed measure read as a 0, so the search went on to code 7 and the bench printed figures.
 
-replica_search.inc now stops the deck when a step has no decision, and sets the shunt to 1e10 Ohm only after the search. The gain bench and the model's core run try each operating point with 1e10, 1e9 and 1e8 Ohm in turn and print the shunt that converged, and they drop every plot before an analysis, so that a failed one can no longer be read as the previous result (sample 6 had printed a 6 dB step of 0 dB that way). In the probe of sample 5, 1e9 Ohm on every setting moved the steps by 0.006 dB against 1e10 Ohm. `signoff sim signoff/vigla.toml gain model --corner ss_cold --samples 0` then gives steps of 6.021, 12.063 and 18.149 dB at code 4 and fc_err_pct of 1.059.
+replica_search.inc now stops the deck when a step has no decision and sets the shunt to 1e9 Ohm only after the search, for the small-signal operating points. The gain bench and the model's core run drop every plot before an analysis, so that a failed one can no longer be read as the previous result (sample 6 had printed a 6 dB step of 0 dB that way). A first version retried a failed point with 1e9 and then 1e8 Ohm. It printed every figure in the clean-clone sign-off, but signoff judged the runs whose first try had failed (tt and three samples) without a value, because their logs hold ngspice's error, so the retry was taken out. In the probe of sample 5, 1e9 Ohm on every setting moved the steps by 0.006 dB against 1e10 Ohm. `signoff sim signoff/vigla.toml gain --corner tt,ss_cold,ff_hot --samples 10 -j 4` then converged at once at each corner (steps 5.999, 11.999 and 17.999 dB at tt, 6.022, 12.066 and 18.155 dB at ss_cold, 5.975, 11.926 and 17.831 dB at ff_hot), and `signoff sim signoff/vigla.toml model --corner tt,ss_cold,ff_hot` gave fc_err_pct of 1.325, 1.235 and 1.620.
 
 ## 41 IM3 at ff_hot
 
