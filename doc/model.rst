@@ -154,9 +154,11 @@ holds the known answers of the fits.
 
 The model's cutoff at 0 dB is compared below with vigla_core's at the same
 corner and at the code that the core's replica search found. The limit is
-the specification's +-3%. The figures come from the clean-clone sign-off
-(``signoff run signoff/vigla.toml``, bench model) with the drawn OTA
-extracted and the other cells as schematics.
+the specification's +-3%. The figures come from
+``signoff sim signoff/vigla.toml model --corner tt,ss_cold,ff_hot``, run
+after the last clean-clone sign-off once the core deck took a 1e9 Ohm shunt
+for its small-signal operating point, with the drawn OTA extracted and the
+other cells as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -169,28 +171,28 @@ extracted and the other cells as schematics.
      - fc_err_pct
    * - tt
      - 13
-     - 2.0415
-     - 2.0159
-     - +1.272
-   * - ff_hot
-     - 24
-     - 2.0022
-     - 1.9704
-     - +1.614
+     - 2.0407
+     - 2.0140
+     - +1.325
    * - ss_cold
      - 4
-     - not run
-     - not measured
-     - none
+     - 2.0878
+     - 2.0623
+     - +1.235
+   * - ff_hot
+     - 23
+     - 2.0387
+     - 2.0062
+     - +1.620
 
 The core deck wakes the core from power-down through the replica search, as
-the gain bench does, and Newton alone solves each operating point. At
-ss_cold the search ends at code 4, but the AC operating point after it fails
-in Newton, gmin and source stepping, as it does in the gain bench there in
-the same sign-off. The bench then fails and the row stays on the pending
-list. An earlier form of the deck, at code 16 with the transient fallback,
-gave +0.946 % at tt and +1.476 % at ff_hot, and at ss_cold a fallback state
-with -7.73 dB at 200 kHz, which the script rejected.
+the gain bench does, and Newton alone solves each operating point. In the
+last clean-clone sign-off the operating point at tt failed before it took
+the 1e9 Ohm shunt at once, and the row was judged without a value there
+(Vigla design failures, section 40). An earlier form of the deck, at code 16
+with the transient fallback, gave +0.946 % at tt and +1.476 % at ff_hot, and
+at ss_cold a fallback state with -7.73 dB at 200 kHz, which the script
+rejected.
 
 The block figures behind these rows are listed below. The ss_cold column
 comes from a run whose block decks were the same and whose core deck was an
