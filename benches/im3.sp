@@ -28,10 +28,9 @@ bsig sigd 0 v = {tone} * (sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time + 1.0))
 * Newton only, so a failed operating point stops the run
 optran 1 1 1 0 1u 0
 
-* ngspice cuts trtol to 1 once XSPICE devices are present. The bridges here
-* carry logic levels only, so the usual truncation tolerance is restored,
-* which takes 40% fewer time points.
-set xtrtol=7
+* ngspice cuts trtol to 1 once XSPICE devices are present, and it stays at
+* 1: at 7 the StrongARM decided 0 on +7.2 mV in cal's third search step
+* (failure note 45), and this deck calibrates the same way.
 
 tran 1n $&t_stop 0 2n
 

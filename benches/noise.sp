@@ -7,7 +7,7 @@
 
 * Open cap units float on junction leakage alone, and Newton fails on them
 * without a shunt. 1e11 Ohm per node adds about 20 nA over the macro, and
-* the search sets 1e9 Ohm for the operating points after it.
+* the search sets 1e8 Ohm for the operating points after it.
 * The search runs at reltol 1e-3 to stay short.
 .options method=gear reltol=1e-3 rshunt=1e11
 

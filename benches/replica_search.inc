@@ -70,6 +70,9 @@ alter vstb dc = 0
 * The core's operating point at 0 dB failed in Newton at ss_cold and in
 * some mismatch samples with 1e11 or 1e10 Ohm of shunt on every node, and
 * the power-down state at time zero of a search step failed with 1e10 Ohm
-* in another, so 1e9 Ohm is set only after the search.
-option rshunt=1e9
+* in another, so a lower shunt is set only after the search. At 1e9 Ohm
+* mismatch sample 10 at tt still failed at 0 dB with code 13, where codes 0
+* and 31 converged; 1e8 Ohm converges there and moves the gain steps at tt
+* by 0.0001 dB (failure note 46).
+option rshunt=1e8
 .endc
