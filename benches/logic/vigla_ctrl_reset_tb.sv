@@ -14,18 +14,7 @@ module vigla_ctrl_reset_tb;
   logic       pd, pd_tune, rst_rep, strobe, ready;
   logic [4:0] code;
 
-  vigla_ctrl dut (
-    .clk     (clk),
-    .en      (en),
-    .por_n   (por_n),
-    .cmp     (cmp),
-    .pd      (pd),
-    .pd_tune (pd_tune),
-    .rst_rep (rst_rep),
-    .strobe  (strobe),
-    .code    (code),
-    .ready   (ready)
-  );
+  vigla_ctrl dut (.*);
 
   initial begin
     clk = 1'b0;

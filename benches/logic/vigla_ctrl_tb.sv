@@ -38,29 +38,11 @@ module vigla_ctrl_tb #(
   logic       probe_pd;
   real        probe_vin, probe_vout, probe_fc_hz;
 
-  vigla_ctrl dut (
-    .clk     (clk),
-    .en      (en),
-    .por_n   (por_n),
-    .cmp     (cmp),
-    .pd      (pd),
-    .pd_tune (pd_tune),
-    .rst_rep (rst_rep),
-    .strobe  (strobe),
-    .code    (code),
-    .ready   (ready)
-  );
+  vigla_ctrl dut (.*);
 
   // Only the cutoff matters here, so the filter steps coarsely and
   // carries no noise.
-  vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) filter (
-    .vin   (vin),
-    .gain  (gain),
-    .code  (code),
-    .pd    (pd),
-    .vout  (vout),
-    .fc_hz (fc_hz)
-  );
+  vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) filter (.*);
 
   // A second instance, swept alone, gives the cutoff at every code.
   vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) probe (

@@ -18,29 +18,12 @@ module vigla_wake_tb;
   logic       clk, en, por_n, cmp;
   logic       pd, pd_tune, rst_rep, strobe, ready;
   logic [4:0] code;
+  logic [1:0] gain;
   real        vin, vout, fc_hz;
 
-  vigla_ctrl dut (
-    .clk     (clk),
-    .en      (en),
-    .por_n   (por_n),
-    .cmp     (cmp),
-    .pd      (pd),
-    .pd_tune (pd_tune),
-    .rst_rep (rst_rep),
-    .strobe  (strobe),
-    .code    (code),
-    .ready   (ready)
-  );
+  vigla_ctrl dut (.*);
 
-  vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) filter (
-    .vin   (vin),
-    .gain  (2'd0),
-    .code  (code),
-    .pd    (pd),
-    .vout  (vout),
-    .fc_hz (fc_hz)
-  );
+  vigla_filter #(.STEP_NS(0.5), .NOISE_ON(1'b0)) filter (.*);
 
   initial begin
     clk = 1'b0;
@@ -69,6 +52,7 @@ module vigla_wake_tb;
     cmp   = 1'b0;
     en    = 1'b0;
     por_n = 1'b1;
+    gain  = 2'd0;
     vin   = VIN;
     #1.0 por_n = 1'b0;
     #(POR_NS - 1.0) por_n = 1'b1;
