@@ -13,6 +13,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
 .PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings \
+        strobes shares openloop \
         flow logic logic-build wake-trace model model-sweeps noise-density datasheet clean
 
 all: netlist rtl layout
@@ -145,6 +146,29 @@ decide: all
 headroom: all
 	signoff sim benches/outside_ci.toml headroom --corner tt,ss_cold,ff_hot \
 	  --samples 0 --schematic -j 2 --out build/headroom
+
+# replica against vref at each strobe of cal's search, at cal's trtol of 1
+# and at the 7 it had before, outside CI
+strobes: all
+	signoff sim benches/outside_ci.toml strobes --corner tt --samples 0 \
+	  --at trtol=1,7 -j 2 --out build/strobes
+
+# StrongARM offset per millivolt of threshold shift on each device, outside
+# CI. It alters device parameters by instance name, so it runs on the
+# schematic.
+shares: all
+	signoff sim benches/outside_ci.toml shares --corner tt --samples 0 \
+	  --schematic --out build/shares
+
+# one OTA in open loop on its schematic, the project's extraction and
+# signoff's own, outside CI
+openloop: all
+	signoff sim benches/outside_ci.toml openloop --corner tt --samples 0 \
+	  --schematic --out build/openloop/schematic
+	signoff sim benches/outside_ci.toml openloop --corner tt --samples 0 \
+	  --out build/openloop/own
+	signoff sim benches/ota_outside_ci.toml openloop --corner tt --samples 0 \
+	  --out build/openloop/signoff
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high

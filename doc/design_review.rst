@@ -230,10 +230,10 @@ below was shown by a run or a reading.
      - IM3 at ss_cold was -58.06 dBc against -60, with OTA2's loop gain at
        1 MHz at 39.5 dB.
      - serious
-     - The same CMFB change. A filter-only two-tone deck at ss_cold read
-       -57.3 dBc before and -79.6 dBc after it; that deck is not kept. At
-       ff_hot the feed-forward pair then left saturation at the output's
-       low peak (-55.14 dBc). The CMFB's reference side is now twice its
+     - The same CMFB change. It was first checked on a filter-only
+       two-tone deck at ss_cold, which was not kept. At ff_hot the
+       feed-forward pair then left saturation at the output's low peak
+       (-55.14 dBc). The CMFB's reference side is now twice its
        sense side and RLS is 72 um, so the outputs sit near vcm and the
        pair keeps its headroom (``make headroom``, Vigla design failures,
        section 44). The last clean-clone sign-off reads -70.70, -69.95 and

@@ -93,6 +93,9 @@ The runs below are kept outside CI, and the design review records their results.
 | `make ramp` | the whole macro on a 20 us supply ramp with en tied high |
 | `make decide` | StrongARM decisions and decision delay on the inputs of the first search steps at tt |
 | `make headroom` | margins of the OTAs' feed-forward pair and tail at a 0.2 V output peak, from the operating point at tt, ss_cold and ff_hot on the schematic |
+| `make strobes` | the replica output against vref, the decision and its delay at each of cal's five strobes at tt, with ngspice's truncation tolerance at 1 and at 7 |
+| `make shares` | the StrongARM's offset per millivolt of threshold shift on each device, and the sigma of each pair, at tt on the schematic |
+| `make openloop` | one OTA in open loop at tt on its schematic, the project's extraction and signoff's own |
 | `make plot` | renews doc/ota_layout.png from the drawn OTA |
 | `make model-sweeps CORNER=c` | the model's cutoff over all 32 codes, IM3 against tone amplitude and the gain steps over codes (doc/model.rst) |
 | `make noise-density` | input-referred noise density at 18 dB from 10 kHz to 20 MHz at tt |

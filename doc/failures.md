@@ -4,7 +4,7 @@ Each failure met while designing the circuit is kept here with its cause and fix
 
 ## 1 Gain switches at the virtual ground
 
-An NMOS switch at vdda/2 with its gate at vdda had 51 kOhm·um of on-resistance at ss_cold (5.9 at tt, 2.5 at ff_hot), because body effect leaves it almost no overdrive at 1.08 V and -40 C. A switch in series with the 3.03 kOhm input resistor would have needed several hundred micrometres for a 0.3% error. Every gain switch is therefore sized to 50 um × 32 kOhm / (1 kOhm + Rin), and R3 and Rq carry always-on dummies of the same kind, so the on-resistance cancels in the gain ratio. With an ideal amplifier in scratch the 18 dB step then read 18.11 dB at ss_cold and 17.84 dB at ff_hot.
+An NMOS switch at vdda/2 with its gate at vdda had 51 kOhm·um of on-resistance at ss_cold (5.9 at tt, 2.5 at ff_hot), because body effect leaves it almost no overdrive at 1.08 V and -40 C. A switch in series with the 3.03 kOhm input resistor would have needed several hundred micrometres for a 0.3% error. Every gain switch is therefore sized to 50 um × 32 kOhm / (1 kOhm + Rin), and R3 and Rq carry always-on dummies of the same kind, so the on-resistance cancels in the gain ratio. The first check of this, with an ideal amplifier, ran on a deck that was not kept. The gain bench gives the steps on transistors (section 40).
 
 ## 2 Bias leakage in power-down
 
@@ -154,23 +154,33 @@ The filter's benches now simulate the project's own extraction of the same layou
 
 ## 38 Junction areas in a hierarchical extraction
 
-The first own extraction of the OTA read its GDS with the PCells as subcells. Magic then gave some fingers the diffusion area of a whole strip (980 um² of drain on one input device, none on its neighbour), which cost the OTA a fifth of its unity-gain frequency in open loop (198 against 250 MHz) and moved the calibrated code at tt from 13 to 11 (2.099 MHz). layout/extract.tcl now flattens the cell before extraction. In an open-loop scratch deck at tt, which is not kept, against the schematic OTA the flattened extraction gives the same DC gain (57.3 dB) and output common mode (0.544 V) and 250 against 287 MHz of unity-gain frequency. In that deck signoff's own extraction, which signoff/ota.toml simulates, gave 69.1 dB, 0.538 V and a 33 uV differential offset with no mismatch; the cause of that difference was not found.
+The first own extraction of the OTA read its GDS with the PCells as subcells. Magic then gave some fingers the diffusion area of a whole strip (980 um² of drain on one input device, none on its neighbour), which lowered the OTA's unity-gain frequency in open loop and moved the calibrated code at tt from 13 to 11 (2.099 MHz). layout/extract.tcl now flattens the cell before extraction. The open-loop deck of that comparison was not kept, and it ran the OTA before the changes of section 44.
+
+`make openloop` (benches/openloop.sp) now compares the three netlists of the present OTA at tt without mismatch. One OTA is biased by the bias and vcm cells, each output carries 1 pF of cap_cmim, and each output returns to the opposite input through 1 GH, so the operating point is the unity-gain one and the input difference there is the offset. Signoff's own extraction, which signoff/ota.toml simulates, comes from benches/ota_outside_ci.toml. The run gives the figures below.
+
+| Netlist | DC gain, dB | Output CM against vcm, mV | Offset, uV | Unity-gain frequency, MHz | Phase margin, deg |
+|---|---|---|---|---|---|
+| schematic | 53.84 | -13.83 | 0.0 | 294.5 | 63.5 |
+| project's extraction | 53.86 | -13.97 | 0.0 | 257.3 | 62.2 |
+| signoff's extraction | 53.86 | -13.97 | 20.0 | 267.9 | 62.2 |
+
+The earlier deck had given signoff's extraction about 12 dB more DC gain than the other two, and the present design shows no such difference. Signoff's extraction still has a 20 uV offset that the others lack and 4% more unity-gain frequency than the project's, and the cause of both was not found.
 
 ## 39 A comparator decision that follows the netlist
 
-With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs to 0.1 mV (0.2838, 0.3345 and 0.3073 V against vref at 0.3000 V in the first three steps). At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. The same run with reltol 1e-4, a copy of the cal deck cut at 4.6 us that is not kept, decided 1. The StrongARM alone at reltol 1e-3, fed from 1 kOhm sources (`make decide`), decides every input from -16 to +34 mV correctly, down to 2 mV of either sign, and takes 11.7 ns to decide -2 mV. The comparator regenerates slowly (its decision comes 14 to 20 ns after the strobe, from a 1/1 um tail), so in the whole macro, whose time step the ADC's edges set, the solver's relative tolerance of 1e-3 is enough to turn a decision of a few millivolts. cal on the schematic at tt calibrated to code 11 (2.107 MHz) at reltol 1e-3. The fix is a comparator that decides within a few nanoseconds, which was not made in this work. The case stays on the pending list with the cutoff rows that it moves. A wider tail later made the comparator decide within about 5 ns and brought cal at tt back to code 13, at the cost of a larger offset (section 43).
+With the OTA's own extraction in place of signoff's, cal at tt calibrated to code 11 (2.097 MHz) instead of 13 (2.020 MHz). The two netlists of the OTA share their layout and their capacitance, and the replica's ramp at each strobe was the same in both runs. At the third step the StrongARM decided 1 with one netlist and 0 with the other, 14 ns after the strobe, against 7.3 mV of input. A shortened copy of cal at reltol 1e-4 decided 1 there. The decks that printed the ramp and ran at 1e-4 were not kept, and the comparator that they ran has since been resized (section 43). `make strobes` prints the ramp and the decision at each strobe of the present design (section 45). The StrongARM alone at reltol 1e-3, fed from 1 kOhm sources (`make decide`), decides every input from -16 to +34 mV correctly, down to 2 mV of either sign, and takes 11.7 ns to decide -2 mV. The comparator regenerates slowly (its decision comes 14 to 20 ns after the strobe, from a 1/1 um tail), so in the whole macro, whose time step the ADC's edges set, the solver's relative tolerance of 1e-3 is enough to turn a decision of a few millivolts. cal on the schematic at tt calibrated to code 11 (2.107 MHz) at reltol 1e-3. The fix is a comparator that decides within a few nanoseconds, which was not made in this work. The case stays on the pending list with the cutoff rows that it moves. A wider tail later made the comparator decide within about 5 ns and brought cal at tt back to code 13, at the cost of a larger offset (section 43).
 
 ## 40 AC operating point at ss_cold after the replica search
 
 In the clean-clone sign-off the gain bench gave no value at ss_cold and in 3 of its 10 mismatch samples at tt, and the model bench's core run none at ss_cold. Each ran the five-step search (code 4 at ss_cold) and then lost the AC operating point in Newton, gmin and source stepping. The gain bench had reached it at ss_cold on signoff's extraction at reltol 1e-4. The cause was neither the OTA's netlist alone nor the looser tolerance.
 
-The failing operating point was the core's at 0 dB, the first setting that the gain bench and the model's core run take. 6, 12 and 18 dB converged in every case, and every operating point starts from scratch (a settled transient just before it did not help). With ngspice's transient fallback switched off, dynamic and true gmin stepping ran node voltages to NaN through the rppd models, and source stepping stopped where the ramped vddd crossed the por's threshold. Three things were found in operating-point probes of mismatch sample 5 at tt and of ss_cold, run on copies of the bench's deck that are not kept.
+The failing operating point was the core's at 0 dB, the first setting that the gain bench and the model's core run take. 6, 12 and 18 dB converged in every case, and every operating point starts from scratch (a settled transient just before it did not help). With ngspice's transient fallback switched off, dynamic and true gmin stepping ran node voltages to NaN through the rppd models, and source stepping stopped where the ramped vddd crossed the por's threshold. Three things were found in operating-point probes of mismatch sample 5 at tt and of ss_cold. They ran on copies of the bench's deck, before the two changes below, and those copies were not kept.
 
 - The project's extraction of the OTA gave each rppd body a node of its own that only capacitors reach (65 nodes, 252 fF, 231 fF of it to vss). The kit's rppd model already carries that capacitance to its bn pin, so layout/extract.tcl now drops those capacitors. The devices are unchanged.
-- The comparator's output latch holds its decision in every operating point, and Newton found it at its metastable point (cmp and cmpn both at 0.61 V). core_harness.inc now sets it to a decided state with a nodeset.
+- The comparator's output latch holds its decision in every operating point, and Newton found it at its metastable point, with cmp and cmpn equal. core_harness.inc now sets it to a decided state with a nodeset.
 - Even so the point at 0 dB failed in some samples with 1e11 or 1e10 Ohm of shunt on every node and converged with 1e9 Ohm. The 10 gain mismatch samples with 1e10 Ohm throughout also lost the power-down operating point at time zero of a search step in sample 5, and the failed measure read as a 0, so the search went on to code 7 and the bench printed figures.
 
-replica_search.inc now stops the deck when a step has no decision and sets the shunt to 1e9 Ohm only after the search, for the small-signal operating points. The gain bench and the model's core run drop every plot before an analysis, so that a failed one can no longer be read as the previous result (sample 6 had printed a 6 dB step of 0 dB that way). A first version retried a failed point with 1e9 and then 1e8 Ohm. It printed every figure in the clean-clone sign-off, but signoff judged the runs whose first try had failed (tt and three samples) without a value, because their logs hold ngspice's error, so the retry was taken out. In the probe of sample 5, 1e9 Ohm on every setting moved the steps by 0.006 dB against 1e10 Ohm. `signoff sim signoff/vigla.toml gain --corner tt,ss_cold,ff_hot --samples 10 -j 4` then converged at once at each corner (steps 5.999, 11.999 and 17.999 dB at tt, 6.022, 12.066 and 18.155 dB at ss_cold, 5.975, 11.926 and 17.831 dB at ff_hot), and `signoff sim signoff/vigla.toml model --corner tt,ss_cold,ff_hot` gave fc_err_pct of 1.325, 1.235 and 1.620.
+replica_search.inc now stops the deck when a step has no decision and sets the shunt to 1e9 Ohm only after the search, for the small-signal operating points. The gain bench and the model's core run drop every plot before an analysis, so that a failed one can no longer be read as the previous result (sample 6 had printed a 6 dB step of 0 dB that way). A first version retried a failed point with 1e9 and then 1e8 Ohm. It printed every figure in the clean-clone sign-off, but signoff judged the runs whose first try had failed (tt and three samples) without a value, because their logs hold ngspice's error, so the retry was taken out. `signoff sim signoff/vigla.toml gain --corner tt,ss_cold,ff_hot --samples 10 -j 4` then converged at once at each corner (steps 5.999, 11.999 and 17.999 dB at tt, 6.022, 12.066 and 18.155 dB at ss_cold, 5.975, 11.926 and 17.831 dB at ff_hot), and `signoff sim signoff/vigla.toml model --corner tt,ss_cold,ff_hot` gave fc_err_pct of 1.325, 1.235 and 1.620.
 
 ## 41 IM3 at ff_hot
 
@@ -182,7 +192,7 @@ With the model at its 10 ps forward-Euler step, the Verilator logic bench had no
 
 ## 43 StrongARM decision time and offset
 
-The StrongARM of section 39 took 11 to 15 ns from its strobe to a decision at tt and 12 to 19 ns at ss_cold. As the tail turns on, the channels of the 24/3 um input devices form and draw part of their charge from the x nodes, which fall below vss until the tail current brings them back. With the 1/1 um tail this took about 8 of the 14 ns that -2 mV needed at ss_cold, where the x nodes reached -0.32 V, in a scratch deck that is not kept.
+The StrongARM of section 39 took 11 to 15 ns from its strobe to a decision at tt and 12 to 19 ns at ss_cold. As the tail turns on, the channels of the 24/3 um input devices form and draw part of their charge from the x nodes, which fall below vss until the tail current brings them back. With the 1/1 um tail this took most of the time that -2 mV needed at ss_cold. The deck that showed it was not kept.
 
 The tail PMOS is now 16/0.5 um in two fingers, and the rest of the cell is unchanged. `make decide` now also prints the delay of every decision, from the strobe to the first latch inverter that falls, and the peak kick on the reference input. Run at each corner with `signoff sim benches/outside_ci.toml decide --corner C --samples 0`, it decides all eight inputs correctly with the delays below (q fell 11.7 ns after the strobe at tt with the old tail).
 
@@ -192,34 +202,24 @@ The tail PMOS is now 16/0.5 um in two fingers, and the rest of the cell is uncha
 | ss_cold | 4.82 | 5.11 | 5.44 |
 | ff_hot | 2.95 | 3.07 | 2.95 |
 
-In scratch runs an 8/0.5 um tail decided -2 mV in 5.3 ns at ss_cold, and shorter latch devices beside it gained about 0.5 ns. The kick on the 1 kOhm reference input as the sampling switches close peaks at 108 mV at tt, 40 mV at ss_cold and 193 mV at ff_hot, within 2% of the old tail's, and settles to 0.2 mV within 70 ns. The off tail leaks more in power-down, and the pd bench at ff_hot (`signoff sim signoff/vigla.toml pd --corner ff_hot --samples 0`) gives 1.372 uA for the analog macro against 1.353 uA before.
+Other tail and latch sizes were tried on decks that were not kept. The kick on the 1 kOhm reference input as the sampling switches close peaks at 108 mV at tt, 40 mV at ss_cold and 193 mV at ff_hot, within 2% of the old tail's, and settles to 0.2 mV within 70 ns. The off tail leaks more in power-down, and the pd bench at ff_hot (`signoff sim signoff/vigla.toml pd --corner ff_hot --samples 0`) gives 1.372 uA for the analog macro against 1.353 uA before.
 
 With the OTA's own extraction at reltol 1e-3, cal at tt (`signoff sim signoff/vigla.toml cal --corner tt --samples 0`) now calibrates to code 13, 2.0144 MHz and 0.986 dB of mask margin, where it gave code 11. The same run gives code 6 (1.9701 MHz, 0.975 dB) at ss_cold and code 24 (1.9692 MHz, 0.937 dB) at ff_hot. The mismatch samples of cal were not run.
 
-The stronger tail raises the comparator's offset. `make offsets` stopped at the operating point in all 20 samples, at a node of the OTA's own extraction that only capacitors reach. The cal deck sets rshunt, and the offsets deck does not. The same 20 samples were therefore run with `--schematic`, where the OTAs only load the bias (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 1 --schematic`). The StrongARM's offset has a sigma of 1.39 mV there (mean +0.49 mV, -1.54 to +4.16 mV) and rep_amp's 0.43 mV, so the 3-sigma offset of the two is 4.4 mV against the 3 mV of the cutoff budget. In copies of sample 3's deck that differ only in the tail, the offset was 1.47 mV with the 1/1 um tail, 3.66 mV with 8/0.5 um and 4.16 mV with 16/0.5 um. The sigma of the old tail was not measured.
+The stronger tail raises the comparator's offset. `make offsets` stopped at the operating point in all 20 samples, at a node of the OTA's own extraction that only capacitors reach. The cal deck sets rshunt, and the offsets deck does not. The same 20 samples were therefore run with `--schematic`, where the OTAs only load the bias (`signoff sim benches/outside_ci.toml offsets --corner tt --samples 20 -j 1 --schematic`). The StrongARM's offset has a sigma of 1.39 mV there (mean +0.49 mV, -1.54 to +4.16 mV) and rep_amp's 0.43 mV, so the 3-sigma offset of the two is 4.4 mV against the 3 mV of the cutoff budget. Copies of sample 3's deck that differed only in the tail, which were not kept, showed the offset growing with the tail. The sigma of the old tail was not measured.
 
-The share of each device was found in a scratch deck of the StrongARM alone at tt without mismatch, which is not kept. It ramps the input over 20 mV at 0.2 mV a decision, and a voltage source in series with one gate shifts that device's threshold. The table below gives the shift of the offset per millivolt of threshold shift and the sigma of each pair that follows from the kit's mismatch parameters (2.2 mV um for sg13_lv_pmos and 3.9 mV um for sg13_lv_nmos, over the root of the gate area).
+The sizing that followed was chosen from the device shares of the offset, found on a deck of the StrongARM alone that was not kept, with the 16/0.5 um tail and with other sizes of the tail, latch and input pair. The latch dominated there, but larger latch devices made it worse. Its share fell instead with a smaller tail, and with a wider input pair of the same length.
+
+The input pair is now 64/2 um in eight fingers (128 um²) on a 4/0.5 um tail, and the latch, reset devices and equalizers are unchanged. `make shares` (benches/shares.sp) gives the shares of this design at tt, on the schematic and without mismatch. It ramps the input over 8 mV at 0.1 mV a decision and shifts one device's threshold at a time through the model's delvto, by 2 mV on M1, 5 mV on M3 and M5 and 20 mV on the others, so each share is good to one ramp step (0.05 on M1, 0.02 on the latch, 0.005 on the rest). The sigma of each pair follows from the kit's mismatch parameters (2.2 mV um for sg13_lv_pmos and 3.9 mV um for sg13_lv_nmos, over the root of the gate area). The run gives the figures below, with an offset of +0.06 mV before any shift.
 
 | Pair | W/L, um | Offset per mV of threshold | Sigma of the pair, mV |
 |---|---|---|---|
-| M1, M2 | 24/3 | 1.00 | 0.37 |
-| M3, M4 | 2/0.5 | 0.20 | 0.62 |
-| M5, M6 | 2/0.5 | 0.16 | 0.88 |
-| Mr1, Mr2 | 0.3/0.13 | 0.01 | 0.28 |
+| M1, M2 | 64/2 | 1.00 | 0.28 |
+| M3, M4 | 2/0.5 | 0.12 | 0.37 |
+| M5, M6 | 2/0.5 | 0.06 | 0.33 |
+| Mr1, Mr2 | 0.3/0.13 | below 0.005 | below 0.14 |
 
-The shifts were 2 mV on M1, 5 mV on M3 and M5 and 20 mV on the others, so each figure per millivolt is good to one ramp step (0.04 on the latch, 0.01 on the reset devices). A 20 mV shift on Mr3, Mqx, Mqo or Msp moved the offset by less than the 0.2 mV step. The root sum of the table is 1.17 mV against the 1.39 mV of the 20 samples, and the current factor and the width and length terms of the mismatch model were not separated. The latch dominates, but larger latch devices made it worse. With 4/1 um cross-coupled devices M3 kept its 0.20 per mV and M5 rose to 0.60, and a 4/1 um M3 beside a 1/0.25 um M5 took M5 to 0.76. The latch's share fell instead with a smaller tail, and with a wider input pair of the same length. The rows below come from the same scratch deck, with the delay for -2 mV after +2 mV from a copy of the decide bench at ss_cold.
-
-| Input pair, um | Tail, um | M3, per mV | M5, per mV | -2 mV at ss_cold, ns |
-|---|---|---|---|---|
-| 24/3 | 16/0.5 | 0.20 | 0.16 | 4.82 |
-| 24/3 | 4/0.5 | 0.16 | 0.12 | 6.32 |
-| 48/3 | 16/0.5 | 0.12 | 0.08 | 6.33 |
-| 48/1.5 | 16/0.5 | 0.20 | 0.16 | 3.31 |
-| 48/1.5 | 4/0.5 | 0.16 | 0.08 | 4.42 |
-| 48/1.5 | 2/0.5 | not run | 0.08 | 5.66 |
-| 64/2 | 4/0.5 | 0.12 | 0.08 | 6.08 |
-
-The input pair is now 64/2 um in eight fingers (128 um²) on a 4/0.5 um tail, and the latch, reset devices and equalizers are unchanged. With that sizing the pairs of the first table add to 0.70 mV, with the reset devices' share taken from the old sizing. `signoff sim benches/outside_ci.toml decide --corner C --samples 0 --out build/dec_C` decides all eight inputs correctly at each corner with the delays and kick below.
+A 20 mV shift on Mr1, Mr3, Mqx, Mqo or Msp moved the offset by less than the 0.1 mV step. The root sum of the table is 0.57 mV against the 0.70 mV of the 18 samples below, and the current factor and the width and length terms of the mismatch model were not separated. `signoff sim benches/outside_ci.toml decide --corner C --samples 0 --out build/dec_C` decides all eight inputs correctly at each corner with the delays and kick below.
 
 | Corner | -2 mV after +2 mV, ns | q falls, ns | Slowest of eight, ns | Kick, mV |
 |---|---|---|---|---|
@@ -276,4 +276,16 @@ With MC2 three times MC1, IM3 at ss_cold lost 10 dB and missed the stretch row t
 
 ## 45 Truncation tolerance and the third search step
 
-With the StrongARM of section 43 (4/0.5 um tail, 64/2 um input pair), which decides -2 mV within 6.1 ns at ss_cold on its own, cal at tt on the OTA's own extraction still calibrated to code 11 (2.0949 MHz) where the gain bench's search found 13. A copy of the cal deck stopped at 7 us, which prints the replica output against vref at each strobe (a scratch deck, not kept), gave -16.3, +34.4, +7.2, +20.1 and +13.6 mV at trials 16, 8, 12, 10 and 11, and the comparator decided 0 on the +7.2 mV of trial 12. The same copy with trtol at 1 in place of 7 decided 1 there, on +7.1 mV. The cal deck had raised trtol to 7 to save time points, because ngspice cuts it to 1 whenever XSPICE devices are present. It now leaves trtol at 1. The im3 bench still sets 7, so its search may land one or two codes from the right one. What that does to IM3 was not checked.
+With the StrongARM of section 43 (4/0.5 um tail, 64/2 um input pair), which decides -2 mV within 6.1 ns at ss_cold on its own, cal at tt on the OTA's own extraction still calibrated to code 11 (2.0949 MHz) where the gain bench's search found 13. The cal deck had raised trtol to 7 to save time points, because ngspice cuts it to 1 whenever XSPICE devices are present.
+
+`make strobes` (benches/strobes.sp) runs cal's wake-up at tt to 7 us, past the fifth strobe, and prints the trial code, the replica output against vref, the decision and its delay at each strobe, once with trtol at 1 and once at 7. The run gives the figures below.
+
+| Strobe | trtol 1: trial | Margin, mV | Decision | trtol 7: trial | Margin, mV | Decision |
+|---|---|---|---|---|---|---|
+| 1 | 16 | -16.43 | 0 | 16 | -16.34 | 0 |
+| 2 | 8 | +34.34 | 1 | 8 | +34.44 | 1 |
+| 3 | 12 | +7.08 | 1 | 12 | +7.19 | 0 |
+| 4 | 14 | -4.95 | 0 | 10 | +20.24 | 1 |
+| 5 | 13 | +0.93 | 1 | 11 | +13.58 | 1 |
+
+At trtol 7 the comparator decided 0 on +7.2 mV at trial 12 and the search ended at code 11. At trtol 1 it decided 1 there and ended at code 13. Every decision came 4.9 to 6.4 ns after its strobe. An earlier copy of the cal deck, which was not kept, had given the same decisions. The cal and im3 benches now leave trtol at 1.
