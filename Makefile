@@ -125,7 +125,7 @@ $(BENCHES): all
 
 # whole macro on a 20 us supply ramp with en tied high, outside CI
 ramp: all
-	signoff sim benches/outside_ci.toml ramp --corner $(CORNER) --out build/ramp
+	signoff sim benches/outside_ci.toml ramp --corner $(CORNER) --out build/ramp_$(CORNER)
 
 # power-on reset alone on 1 ms and 10 us ramps, outside CI
 por-ramp: all
