@@ -122,13 +122,20 @@ ij2n 0 outn dc 0 ac 0
 vp3   ramp ramp_a dc 0 ac 0
 ij3   0 ramp dc 0 ac 0
 
-* The cap arrays leave floating nodes behind their open switches, and
-* without a shunt the operating point falls back to a pseudo-transient
-* that stops before the feed-forward gates settle.
-.options method=gear rshunt=1e12
+* The open cap units behind the cap_array switches float on junction
+* leakage alone. With 1e12 Ohm of shunt the operating point at ss_cold_bcs
+* failed in Newton, gmin and source stepping, and with 1e8 Ohm source
+* stepping stalled there. 1e8 Ohm also pulled the feed-forward gates 73 mV
+* low at tt through the shunts along their bias resistors, which cost
+* 2.7 deg of DM margin. At 1e10 Ohm no margin moves by more than 0.1 deg.
+.options method=gear rshunt=1e10
 
 .control
 set noaskquit
+
+* Newton only. A failed analysis leaves the previous plot current, so
+* every analysis is checked for a plot of its own.
+optran 1 1 1 0 1u 0
 
 * logic high level, read from an operating point before the runs
 op
@@ -168,7 +175,13 @@ foreach code 16 0 31
     * operating point; an output common mode far from vcm means a wrong one
     alter vclk dc = $vhi
     alter vclkb dc = 0
+    setplot const
     op
+    strcmp failed $curplot const
+    if $failed eq 0
+      echo "error: $case, no operating point"
+      set broken = 1
+    end
     let vcm_ref = v(vcm)
     let o1_cm = (v(xfilter.o1p) + v(xfilter.o1n)) / 2
     let o2_cm = (v(outp) + v(outn)) / 2
@@ -222,6 +235,7 @@ foreach code 16 0 31
           if $run eq 1
 
           * voltage injection, then current injection, into the pin side
+          setplot const
           if $k eq 3
             alter vp3 acmag = 1
             ac dec 20 10 10g
@@ -250,6 +264,12 @@ foreach code 16 0 31
             alter ij{$k}p acmag = 0
             alter ij{$k}n acmag = 0
             set loop = ota{$k}_{$mode}_{$sw}
+          end
+          strcmp first $pv const
+          strcmp second $curplot $pv
+          if ($first eq 0) | ($second eq 0)
+            echo "error: $loop, $case, ac analysis failed"
+            set broken = 1
           end
 
           * return ratio, margin at every 0 dB crossing
