@@ -201,10 +201,10 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l120 lab=n1}
 C {lab_pin.sym} 1220 1230 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l122 lab=vss}
 T {output sink: gm near 1 mS for the second pole with the array and comparator load} 1140 1245 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=Cc model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=Cc model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l123 lab=n1}
 C {lab_pin.sym} 0 1430 0 1 {name=l124 lab=cz}
-T {Miller capacitor 0.49 pF: loop unity gain above 50 MHz at every corner} -60 1445 0 0 0.18 0.18 {}
+T {Miller capacitor 0.60 pF: loop margin at least 60 deg and unity gain at least 49 MHz at the corners and crossings} -60 1445 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 400 1400 0 0 {name=Rz w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1370 0 1 {name=l125 lab=cz}
 C {lab_pin.sym} 400 1430 0 1 {name=l126 lab=out}

@@ -277,3 +277,43 @@ With MC2 three times MC1, IM3 at ss_cold lost 10 dB and missed the stretch row t
 ## 45 Truncation tolerance and the third search step
 
 With the StrongARM of section 43 (4/0.5 um tail, 64/2 um input pair), which decides -2 mV within 6.1 ns at ss_cold on its own, cal at tt on the OTA's own extraction still calibrated to code 11 (2.0949 MHz) where the gain bench's search found 13. A copy of the cal deck stopped at 7 us, which prints the replica output against vref at each strobe (a scratch deck, not kept), gave -16.3, +34.4, +7.2, +20.1 and +13.6 mV at trials 16, 8, 12, 10 and 11, and the comparator decided 0 on the +7.2 mV of trial 12. The same copy with trtol at 1 in place of 7 decided 1 there, on +7.1 mV. The cal deck had raised trtol to 7 to save time points, because ngspice cuts it to 1 whenever XSPICE devices are present. It now leaves trtol at 1. The im3 bench still sets 7, so its search may land one or two codes from the right one. What that does to IM3 was not checked.
+
+## 47 Stability bench operating point and rep_amp's margin at ss_cold_bcs
+
+The stab bench ran with 1e12 Ohm of shunt and with ngspice's transient fallback left on. At tt every operating point converged in gmin or source stepping, but at ss_cold_bcs the first ten (code 16 at 0 dB) converged only through the fallback. With the fallback switched off, 1e12 Ohm failed there even from a nodeset near the operating point, and 1e8 Ohm stalled source stepping at 40% of the supply. 1e8 Ohm also moved the circuit at tt. Each OTA's feed-forward gates are biased through a 300 kOhm rppd, which the extraction splits into segments, and the shunts on the segment and model nodes pulled the gates 73 mV low. The supply current fell by 2% and OTA1's DM margin at code 16 by 2.7 deg.
+
+The bench now sets 1e10 Ohm and `optran 1 1 1 0 1u 0`, and checks that every operating point and ac analysis opens a plot of its own, because a failed one leaves the previous plot current. Against 1e12 Ohm no margin moved by more than 0.094 deg at tt and 0.092 deg at ss_cold_bcs.
+
+The least DM margin at ss_cold_bcs was not an OTA's. It was rep_amp's loop at code 31 (54.72 deg), while OTA1's least was 58.93 deg (code 31, 0 dB, switch open or closed) and OTA2's 66.03 deg. rep_amp is a two-stage Miller amplifier with a nulling resistor. The bcs capacitors shrink its Miller capacitor, which raises the loop's unity-gain frequency (68.6 MHz against 56.8 MHz at ss_cold), and the slow, cold second stage (1.38 mS) with the bcs nulling resistor gives less phase back. Code 31 puts the largest Crep in the feedback path and so has the largest feedback factor.
+
+The Miller capacitor is raised from 18 to 20 um square (0.49 to 0.60 pF). The OTA, the biquad and the probes are unchanged. Copies of the stab deck that run rep_amp's loop alone at codes 0 and 31, with 1e10 Ohm of shunt, gave the margins below in degrees. These copies are not kept.
+
+| Corner | 0.49 pF, code 0 | 0.49 pF, code 31 | 0.60 pF, code 0 | 0.60 pF, code 31 |
+|---|---|---|---|---|
+| tt | 70.12 | 68.08 | 76.46 | 74.44 |
+| ss_cold | 61.59 | 60.15 | 67.48 | 66.20 |
+| ff_hot | 71.49 | 69.55 | 77.71 | 75.85 |
+| ss_cold_bcs | 56.61 | 54.82 | 62.27 | 60.77 |
+| ff_hot_low_wcs | 79.20 | 77.67 | 85.03 | 83.49 |
+| ss_hot_low | 75.17 | 74.40 | 80.80 | 80.22 |
+| ff_cold_high | 65.31 | 62.27 | 71.83 | 68.65 |
+
+A nulling resistor of 30 um in place of 20 um gave 62.49 deg at ss_cold_bcs but 62.22 deg at tt and 52.80 deg at ff_cold_high, because it raises the crossing frequency, so it was not taken. With 0.60 pF the lowest loop unity-gain frequency is 49.0 MHz (ss_cold, code 0), against 52.6 MHz before. In copies of the deck where the replica integrates from reset at code 16, the ramp 1 us after release moved by -0.11 mV at tt (0.2844 V) and at ss_cold (0.2372 V), against 5.5 mV for one code step. cal, im3, noise, gain and the model bench were not rerun with the new capacitor. The OTA's loop bench does not contain rep_amp.
+
+The bench figures before and after both changes are below. The figures before at tt and ss_cold_bcs come from the same commands on the previous deck, and those at ss_cold and ff_hot from the last whole sign-off. After the change every run's log shows 107 operating points, each converged in gmin or source stepping, and no transient operating point.
+
+| Corner | Least DM before (deg) | Least DM after (deg) | Least DM loop after | Least CM before (deg) | Least CM after (deg) |
+|---|---|---|---|---|---|
+| tt | 63.92 | 63.89 | OTA1, code 31, 0 dB | 81.15 | 81.17 |
+| ss_cold | 59.9 | 59.87 | OTA1, code 31, 0 dB | 80.2 | 80.21 |
+| ff_hot | 68.1 | 68.05 | OTA1, code 31, 0 dB | 85.9 | 85.89 |
+| ss_cold_bcs | 54.72 | 58.90 | OTA1, code 31, 0 dB | 80.85 | 80.89 |
+
+rep_amp's least margin is now 74.41 deg at tt, 66.17 deg at ss_cold, 75.80 deg at ff_hot and 60.76 deg at ss_cold_bcs. The figures after come from these commands:
+
+    signoff sim signoff/vigla.toml stab --corner tt --samples 0 -j 1 --out build/fin_tt
+    signoff sim signoff/vigla.toml stab --corner ss_cold --samples 0 -j 1 --out build/fin_ss
+    signoff sim signoff/vigla.toml stab --corner ff_hot --samples 0 -j 1 --out build/fin_ff
+    signoff sim benches/crossings.toml stab --corner ss_cold_bcs --samples 0 -j 1 --out build/fin_bcs
+
+The other three crossings were not run on the bench after the change. Only rep_amp's loop was run there, in the copies above.
