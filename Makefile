@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
 .PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings \
-        flow logic logic-build wake-trace model model-sweeps noise-density datasheet clean
+        flow logic logic-build wake-trace model model-sweeps model-noise noise-density datasheet clean
 
 all: netlist rtl layout
 
@@ -192,6 +192,10 @@ $(MODEL_RUN)/model_params.svh:
 
 model-sweeps: $(MODEL_RUN)/model_params.svh
 	python3 scripts/model_sweeps.py $(MODEL_RUN) build/model_sweeps_$(CORNER)
+
+# the model's input-referred noise at the noise bench's gain and code, outside CI
+model-noise: $(MODEL_RUN)/model_params.svh
+	python3 scripts/model_noise.py $(MODEL_RUN) build/model_noise_$(CORNER)
 
 # input-referred noise density at 18 dB over frequency, outside CI
 NOISE_DENSITY := build/noise_density/spec/noise_density/tt/noise_density.txt

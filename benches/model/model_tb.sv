@@ -14,6 +14,7 @@ module model_tb;
   string      stimulus_file, record_file;
   int         code_value, gain_value;
   real        settle_ns, record_ns, sample_ns, powerdown_ns, level;
+  int         average;
   real        frequency [TONES_MAX];
   real        amplitude [TONES_MAX];
   real        phase     [TONES_MAX];
@@ -68,6 +69,7 @@ module model_tb;
     if (!$value$plusargs("sample_ns=%f", sample_ns))   sample_ns    = 2.5;
     if (!$value$plusargs("pd_ns=%f", powerdown_ns))    powerdown_ns = 0.0;
     if (!$value$plusargs("level=%f", level))           level        = 0.0;
+    if (!$value$plusargs("average=%d", average))       average      = 0;
     if (!$value$plusargs("record=%s", record_file))    record_file  = "record.txt";
 
     tones = 0;
@@ -114,17 +116,30 @@ module model_tb;
     if (pd && $realtime >= powerdown_ns) pd = 1'b0;
   end
 
+  // With +average=1 each sample is the mean of vout over its interval, a
+  // sinc filter whose nulls fall on the aliases of the band, so wideband
+  // noise does not fold into a spectrum taken from the record.
   initial begin
-    int handle;
-    real next_ns;
+    int handle, steps;
+    real next_ns, sum;
     #(STEP_NS / 2.0);
     handle = $fopen(record_file, "w");
     if (handle == 0) $fatal(1, "cannot open %s", record_file);
     #(settle_ns);
+    steps = int'(sample_ns / STEP_NS);
     for (next_ns = settle_ns; next_ns < settle_ns + record_ns + sample_ns / 2.0;
          next_ns += sample_ns) begin
-      $fwrite(handle, "%.6e %.9e\n", next_ns * 1.0e-9, vout);
-      #(sample_ns);
+      if (average != 0) begin
+        sum = 0.0;
+        for (int k = 0; k < steps; k++) begin
+          sum += vout;
+          #(STEP_NS);
+        end
+        $fwrite(handle, "%.9e %.9e\n", next_ns * 1.0e-9, sum / real'(steps));
+      end else begin
+        $fwrite(handle, "%.9e %.9e\n", next_ns * 1.0e-9, vout);
+        #(sample_ns);
+      end
     end
     $fclose(handle);
     $display("fc_hz = %.6e", fc_hz);
