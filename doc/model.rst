@@ -450,18 +450,19 @@ off, as the transistor transients have.
 
 The noise-free figures rise by 12 to 13 dB for each doubling of the
 tones, as a cubic term gives. At 0.4 Vppd each the model reads -85.7 dBc.
-The im3 bench on transistors gave -71.96 dBc at tt in the last clean-clone
-sign-off (`signoff run signoff/vigla.toml`, tones of the same size), so the
-model reads about 14 dB below the transistors. The cubic term is fitted to
-the static transfer of OTA2 alone, and the model has no other nonlinearity
-(OTA1, the gain switches and the ADC load's sampling are linear in it), so
-its IM3 shows the slope against amplitude but not the level.
+The im3 bench on transistors gave -70.70 dBc at tt in the clean-clone
+sign-off while it still raised ngspice's truncation tolerance to 7, and
+-86.35 dBc with the tolerance at 1 (``signoff sim signoff/vigla.toml im3
+--corner tt --samples 0``). The third-order products at 7 were integration
+error (Vigla design failures, section 47), so the model and the transistors
+agree at tt within 1 dB. The model's only nonlinearity is OTA2's cubic term,
+fitted to its static transfer.
 
 With the noise on, the third-order bins hold the noise of the record and
 not the distortion, so these figures fall as the tones grow. The record is
 sampled every 2.5 ns, so the model's wideband noise, which extends to the
-OTAs' bandwidth, folds into the band. The model's noise density has not yet
-been compared with the noise bench.
+OTAs' bandwidth, folds into the band. Section 5 compares the model's noise
+density with the noise bench.
 
 .. list-table::
    :header-rows: 1
@@ -690,7 +691,41 @@ and 17.998 dB at tt.
      - 11.9992
      - 17.9982
 
-5 Planted fault
+5 Noise against the noise bench
+===============================
+
+``make model-noise CORNER=tt`` runs ``scripts/model_noise.py`` on the
+parameters of the model bench. It runs the model with its noise on and no
+input at 18 dB and the code of the core deck's replica search (13 at tt), as
+the noise bench does. A 1 ms record is taken, in which each 2.5 ns sample is
+the mean of vout over its interval, so the noise above 200 MHz does not fold
+into the band. The density is found by Welch averaging (Hann window, 50 us
+segments, half overlap) over 400 to 600 kHz and referred to the input by the
+model's gain at 500 kHz, from a noiseless tone run. The script also gives the
+density of the model's own linearised equations and the share of each
+source. The target took 3 min 46 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16
+
+   * - Figure at tt, 500 kHz, 18 dB
+     - nV/rtHz
+   * - Model, averaged record
+     - 17.07
+   * - Model, point-sampled record
+     - 17.40
+   * - Model's equations
+     - 16.71
+   * - Noise bench on transistors, last clean-clone sign-off
+     - 15.81
+
+The model reads 0.67 dB above the transistors, and the spread of a 1 ms
+record is about 0.3 dB. In the equations the input resistor gives 36% of the
+power, OTA1 35%, R2 13%, RQ 9%, R3 6% and OTA2 1%. ss_cold (14.62) and
+ff_hot (18.28) were not run on the model.
+
+6 Planted fault
 ===============
 
 ``tests/faults/c2_code_reversed.patch`` reverses the code bus on both C2
