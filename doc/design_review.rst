@@ -169,10 +169,11 @@ in Icarus and Verilator) are no longer cited.
    * - R2
      - rep_amp and StrongARM input offsets, ``make offsets`` (tt, 20
        fixed-seed samples).
-     - The run was stopped after 11 samples. rep_amp ranged from -0.56 to
-       +0.47 mV in 11 samples and the StrongARM from -0.53 to +1.47 mV in
-       7. In sample 2 the comparator never switched across its +-5 mV
-       ramp, and the cause was not found. No sigma is claimed.
+     - On the present comparator all 20 samples finished. The StrongARM's
+       sigma is 0.81 mV (-1.94 to +1.46 mV) and rep_amp's 0.29 mV (-1.01
+       to +0.39 mV), so 3 sigma of the comparator with twice rep_amp's
+       offset is 3.01 mV, at the 3 mV budget (Vigla design failures,
+       section 43).
    * - R1, DR6
      - The whole macro with its logic on a 20 us supply ramp from 0 V with
        en tied to vddd, at tt (``make ramp``), run with the first circuit

@@ -90,7 +90,7 @@ The runs below are kept outside CI, and the design review records their results.
 | `make crossings` | stab, bias, gain and recovery at the four crossings of the ranges (benches/crossings.toml) |
 | `make por-ramp` | por alone on 1 ms and 10 us supply ramps at tt, ss_cold and ff_hot |
 | `make offsets` | rep_amp and StrongARM input offsets, 20 fixed-seed samples at tt |
-| `make ramp` | the whole macro on a 20 us supply ramp with en tied high |
+| `make ramp CORNER=c` | the whole macro on a 20 us supply ramp with en tied high |
 | `make decide` | StrongARM decisions and decision delay on the inputs of the first search steps at tt |
 | `make headroom` | margins of the OTAs' feed-forward pair and tail at a 0.2 V output peak, from the operating point at tt, ss_cold and ff_hot on the schematic |
 | `make strobes` | the replica output against vref, the decision and its delay at each of cal's five strobes at tt, with ngspice's truncation tolerance at 1 and at 7 |
@@ -98,6 +98,7 @@ The runs below are kept outside CI, and the design review records their results.
 | `make openloop` | one OTA in open loop at tt on its schematic, the project's extraction and signoff's own |
 | `make plot` | renews doc/ota_layout.png from the drawn OTA |
 | `make model-sweeps CORNER=c` | the model's cutoff over all 32 codes, IM3 against tone amplitude and the gain steps over codes (doc/model.rst) |
+| `make model-noise CORNER=c` | the model's input-referred noise density at 500 kHz and 18 dB against its own equations (doc/model.rst) |
 | `make noise-density` | input-referred noise density at 18 dB from 10 kHz to 20 MHz at tt |
 | `make wake-trace` | a wake-up of vigla_ctrl around the model, traced for the datasheet |
 | `make datasheet` | renews the curves of doc/datasheet.rst from the three runs above at tt |
