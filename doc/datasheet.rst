@@ -614,51 +614,35 @@ is cut while a binding row is among them.
 
    * - Item
      - State
-   * - Cutoff with mismatch
-     - One of the six samples ended at 2.1001 MHz in the last sign-off. That
-       run still integrated the comparator's regeneration at a truncation
-       tolerance of 7, at which it decided 0 on +7.2 mV at the third search
-       step at tt. The cal bench now keeps the tolerance at 1, and its
-       samples have not been rerun.
-   * - Cal rows at the new tolerance
-     - Cutoff, wake-up, power and the mask rows were met in the last
-       sign-off at a tolerance of 7 and stay listed until cal has run whole
-       at 1.
-   * - Gain steps with mismatch
-     - At 1e9 Ohm of shunt, sample 10's operating point at 0 dB still
-       fails. The other nine samples give at most 0.064 dB.
    * - Power-down goal
      - The 2 uA limit is met. A goal of 1 uA at ff_hot is not, because each
        OTA leaks about 250 nA through its wide header and common-source
        devices, rep_amp about 200 nA and por 220 nA.
    * - Crossings
-     - ``make crossings`` has not been rerun since the OTA and the
-       comparator changed. Its last run gave a least differential phase
-       margin of 54.5 deg at ss, -40 C, 1.08 V with bcs passives, and a
-       recovery error of 123 % there and of 21.9 % at ss, 125 C, 1.08 V.
+     - ``make crossings`` has not run whole on the present design. The
+       stab bench alone at ss, -40 C, 1.08 V with bcs passives gives a
+       least differential margin of 58.90 deg, and the gain, bias and
+       recovery benches at the four crossings are not finished.
    * - Recovery cycle
      - The recovery row is met at every corner on the extracted OTA at
        reltol 1e-3. The schematic at reltol 1e-4 had cycled at ss_cold
        (81.1 %) with the outputs released from vdda, and whether the cycle
        has left the circuit is not established.
-   * - Stability bench operating point
-     - One operating point of the stab bench is reached only through
-       ngspice's transient fallback.
-   * - Model
-     - The model's noise level has not been held against the noise bench,
-       and its IM3 reads about 14 dB below the transistors at tt.
-   * - IM3 bench tolerance
-     - The im3 bench still runs at a truncation tolerance of 7, so its
-       search may end a code or two from the right one.
    * - Extraction difference
-     - In one open-loop bench at tt, signoff's extraction of the OTA gives
-       69.1 dB of DC gain and 0.538 V of output common mode, where the
-       schematic and the project's extraction give 57.3 dB and 0.544 V. The
-       cause is not found.
-   * - Offsets
-     - ``make offsets`` was stopped after 18 of its 20 samples. Over those
-       18 the StrongARM's sigma is 0.70 mV and rep_amp's 0.30 mV.
+     - In the open-loop bench at tt (``make openloop``), signoff's
+       extraction of the OTA has the DC gain and output common mode of the
+       project's extraction, but a 20 uV offset without mismatch and 268
+       against 257 MHz of unity-gain frequency. The cause is not found.
+   * - Offset budget
+     - Over 20 samples (``make offsets``) 3 sigma of the comparator's offset
+       with twice rep_amp's is 3.01 mV, at the 3 mV budget of the cutoff.
+       The cutoff rows with mismatch are met.
    * - Supply ramp
      - The whole macro on a supply ramp with en tied high (``make ramp``)
-       has run at tt only, with the first circuit and an earlier replica
-       window.
+       has run at tt only, with the first circuit. At ss_cold and ff_hot
+       the run did not finish within its 60 minutes.
+   * - Cap-array plates
+     - The bottom plates of open cap units float. The im3 bench sees them
+       near the virtual ground, where the replica search leaves them, and
+       IM3 with them at vss, where leakage pulls them in silicon, has not
+       been run.

@@ -264,11 +264,13 @@ below was shown by a run or a reading.
      - serious
      - Every bench switches the fallback off with optran, so a failed
        operating point stops the run. The replica search starts each step
-       in power-down and wakes as the logic does.
+       in power-down and wakes as the logic does, and sets 1e8 Ohm of shunt
+       for the small-signal operating points after it. The stab bench sets
+       1e10 Ohm and checks that every analysis opens a plot of its own
+       (Vigla design failures, sections 40, 46 and 48).
      - The logs of every bench; rows noise, step6 to step18 at every corner
-       and step_mismatch with 10 samples. In the last clean-clone sign-off
-       the AC operating point after the search failed at ss_cold and in 3
-       of 10 samples, which is open.
+       and step_mismatch with 10 samples, all given a value in the last
+       clean-clone sign-off.
    * - F6
      - Stability was shown at code 16 and 0 dB only.
      - serious
@@ -294,6 +296,7 @@ below was shown by a run or a reading.
    * - F9
      - Runs that the documents cited had no kept decks.
      - minor
-     - Kept decks with make targets (por-ramp, offsets, ramp, crossings),
-       section 3.
+     - Kept decks with make targets (por-ramp, offsets, ramp, crossings,
+       decide, headroom, strobes, shares, openloop), section 3. Runs of
+       decks that were not kept are no longer cited with figures.
      - Section 3.
