@@ -203,14 +203,9 @@ The table below holds every row of the specification and the project's
 recovery row, with its limit and its figure at each corner. The figures come
 from one sign-off of a clean clone (``bash .ci/run``, which runs
 ``signoff run signoff/vigla.toml`` and ``signoff run signoff/ota.toml``),
-from the bench named in the last column, unless a note says otherwise. The
-gain steps and the model's cutoff come from single runs made after it
-(``signoff sim signoff/vigla.toml gain --corner tt,ss_cold,ff_hot --samples
-10`` and ``signoff sim signoff/vigla.toml model --corner tt,ss_cold,ff_hot``),
-once those benches took a 1e9 Ohm shunt for their small-signal operating
-points; the sign-off itself judged them without a value. The cal figures are
-from the sign-off, which ran cal at a truncation tolerance of 7 (see section
-7). An empty cell is a corner at which the row is not judged. A figure outside its
+from the bench named in the last column, unless a note says otherwise. That sign-off ended SIGNOFF PASS on both
+configurations. An empty cell is a corner at which the row is not judged. A
+figure outside its
 limit, or a run that gave none, is marked unmet.
 
 The source column names the view that gave the figure:
@@ -241,15 +236,15 @@ The source column names the view that gave the figure:
    * - cutoff
      - Cutoff after calibration
      - 1.9 to 2.1 MHz
-     - 2.0949
-     - 1.9211
-     - 1.9413
+     - 2.0120
+     - 1.9657
+     - 1.9722
      - extracted
      - cal
    * - cutoff_mismatch
      - Cutoff after calibration, 6 mismatch samples
      - 1.9 to 2.1 MHz
-     - unmet, 2.0123 to 2.1001
+     - 2.0031 to 2.0469
      -
      -
      - extracted
@@ -257,17 +252,17 @@ The source column names the view that gave the figure:
    * - im3
      - In-band IM3 at 0 dB gain, two tones of 0.4 Vppd at 0.8 and 0.9 MHz
      - at most -60 dBc
-     - -70.70
-     - -69.95
-     - -67.38
+     - -85.78
+     - -69.85
+     - -72.15
      - extracted
      - im3
    * - im3_stretch
      - In-band IM3, stretch goal (gates nothing)
      - at most -66 dBc
-     - -70.70
-     - -69.95
-     - -67.38
+     - -85.78
+     - -69.85
+     - -72.15
      - extracted
      - im3
    * - noise
@@ -275,8 +270,8 @@ The source column names the view that gave the figure:
        excluded
      - at most 25 nV/rtHz
      - 15.81
-     - 14.62
-     - 18.28
+     - 14.63
+     - 18.27
      - extracted
      - noise
    * - step6
@@ -300,13 +295,13 @@ The source column names the view that gave the figure:
      - 17.6 to 18.4 dB
      - 17.999
      - 18.155
-     - 17.831
+     - 17.830
      - extracted
      - gain
    * - step_mismatch
      - Largest gain-step error, 10 mismatch samples
      - at most 0.4 dB
-     - unmet, 0.064 in 9 samples, no value in sample 10
+     - 0.006 to 0.065
      -
      -
      - extracted
@@ -346,7 +341,7 @@ The source column names the view that gave the figure:
    * - function_tt
      - Calibrated response inside its mask, whole macro with logic
      - at least 0 dB
-     - 0.981
+     - 0.973
      -
      -
      - extracted
@@ -354,9 +349,9 @@ The source column names the view that gave the figure:
    * - function
      - Calibrated response inside its mask, whole macro with logic
      - at least 0 dB
-     - 0.981
-     - 0.975
-     - 0.935
+     - 0.973
+     - 0.976
+     - 0.925
      - extracted
      - cal
    * - stability_dm
@@ -370,7 +365,7 @@ The source column names the view that gave the figure:
    * - stability_cm
      - Least common-mode phase margin of every CMFB loop
      - at least 45 deg
-     - 81.1
+     - 81.2
      - 80.2
      - 85.9
      - extracted
@@ -388,8 +383,8 @@ The source column names the view that gave the figure:
      - Bias start-up from en or a supply ramp, to within 5% of final
      - at most 400 ns
      - 53.4
-     - 45.9
-     - 36.6
+     - 45.4
+     - 36.4
      - extracted
      - bias
    * - recovery
@@ -404,9 +399,9 @@ The source column names the view that gave the figure:
    * - model_cutoff
      - Model cutoff against the transistors at the same corner and code
      - within +-3 %
-     - +1.325
-     - +1.235
-     - +1.620
+     - +1.310
+     - +1.328
+     - +1.926
      - model and extracted
      - model
    * - logic_bench
@@ -551,9 +546,9 @@ gain at 200 kHz stays within 0.034 dB of its setting at every code.
 The worst IM3 of two tones at 0.8 and 0.9 MHz, at 0 dB and code 16, is
 shown below against the amplitude of each tone. It comes from the model with
 its noise off (``make model-sweeps CORNER=tt``). The model reads -85.4 dBc at
-0.4 Vppd, where the im3 bench on transistors gives -71.96 dBc at tt
+0.4 Vppd, where the im3 bench on transistors gives -85.78 dBc at tt
 (section 4). The model's only nonlinearity is a cubic term fitted to OTA2's
-static transfer, so this curve gives the slope of IM3 and not its level.
+static transfer.
 
 .. image:: im3_amplitude.png
    :alt: IM3 against tone amplitude, from the model
@@ -605,8 +600,8 @@ error and an LVS match, on 36933 um².
 7 Open items
 ============
 
-The items below stand on the pending list (``signoff/pending``). No release
-is cut while a binding row is among them.
+The items below stand on the pending list (``signoff/pending``). None of them
+is a row of the specification.
 
 .. list-table::
    :header-rows: 1

@@ -237,8 +237,9 @@ below was shown by a run or a reading.
        (-55.14 dBc). The CMFB's reference side is now twice its
        sense side and RLS is 72 um, so the outputs sit near vcm and the
        pair keeps its headroom (``make headroom``, Vigla design failures,
-       section 44). The last clean-clone sign-off reads -70.70, -69.95 and
-       -67.38 dBc at tt, ss_cold and ff_hot.
+       section 44). The last clean-clone sign-off, with the im3 bench at a
+       truncation tolerance of 1, reads -85.78, -69.85 and -72.15 dBc at
+       tt, ss_cold and ff_hot (Vigla design failures, section 47).
      - Rows im3 and im3_stretch, im3 bench.
    * - F3
      - The ADC load's hold capacitors kept their last sample, so the OTA

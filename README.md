@@ -19,39 +19,35 @@ Vigla is an analog IP macro on IHP SG13G2: the I-path channel-select filter of a
 
 ## 2 Results
 
-The figures below come from one sign-off run of a clean clone (`bash .ci/run`, which runs `signoff run` on both configurations) unless the note says otherwise. The OTA is drawn, and every bench of the filter simulates the project's extraction of it; the other analog cells are simulated from their schematics. After that run the gain, noise and model benches moved to a 1e9 Ohm shunt for their small-signal operating points and cal to a truncation tolerance of 1 (Vigla design failures, sections 40 and 45). Figures marked "single run" come from `signoff sim signoff/vigla.toml BENCH --corner tt,ss_cold,ff_hot` after those changes.
+The figures below come from one sign-off run of a clean clone (`bash .ci/run`, which runs `signoff run` on both configurations), which ended SIGNOFF PASS on both. The OTA is drawn, and every bench of the filter simulates the project's extraction of it (extracted); the other analog cells are simulated from their schematics. Every row is met at every corner and in its mismatch samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Note |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0949 | 1.9211 | 1.9413 | met in the sign-off, codes 11, 7 and 25; see below for tt at trtol 1 |
-| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 2.0123 to 2.1001 | | | open: sample 5, before the trtol change |
-| Wake-up | at most 10 us | 6.532 | 6.532 | 6.532 | met |
-| Active power | at most 3 mW | 1.788 | | | met |
-| Response mask margin | at least 0 dB | 0.981 | 0.975 | 0.935 | met |
-| In-band IM3 | at most -60 dBc | -70.70 | -69.95 | -67.38 | met, and the -66 dBc stretch too |
-| Input noise at 500 kHz, 18 dB | at most 25 nV/rtHz | 15.81 | 14.62 | 18.28 | met (single run; the sign-off gave the same to 0.01) |
-| 6 / 12 / 18 dB steps | within 0.4 dB | 5.999 / 11.999 / 17.999 | 6.022 / 12.066 / 18.155 | 5.975 / 11.926 / 17.831 | met (single run, codes 13, 4 and 23) |
-| Largest step error, 10 samples | at most 0.4 dB | 0.064 in 9 samples | | | open: sample 10 gives no value (single run) |
-| Power-down current, analog macro | at most 2 uA | 0.211 | 0.196 | 1.357 | met |
-| Least DM phase margin | at least 55 deg | 63.9 | 59.9 | 68.1 | met |
-| Least CM phase margin | at least 45 deg | 81.1 | 80.2 | 85.9 | met |
-| Bias start-up | at most 400 ns | 53.4 | 45.9 | 36.6 | met |
-| Recovery (own row) | at most 1 % | 0.168 | 0.168 | 0.046 | met |
-| Model cutoff against transistors | within 3 % | +1.325 | +1.235 | +1.620 | met (single run of the model bench) |
-| Logic bench failures | 0 | 0 | | | met |
-| Reset test unknowns | 0 | 0 | | | met |
-| Routed logic, DRC / setup / hold | 0 / at least 0 / at least 0 ns | 0 / 19.28 / 0.091 | | | met, slow and fast Liberty with 5% derate |
+| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0120 | 1.9657 | 1.9722 | extracted, cal, codes 13, 6 and 24 |
+| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 2.0031 to 2.0469 | | | extracted, cal |
+| Wake-up | at most 10 us | 6.532 | 6.532 | 6.532 | extracted, cal |
+| Active power | at most 3 mW | 1.788 | | | extracted, cal |
+| Response mask margin | at least 0 dB | 0.973 | 0.976 | 0.925 | extracted, cal |
+| In-band IM3 | at most -60 dBc | -85.78 | -69.85 | -72.15 | extracted, im3; the -66 dBc stretch is met too |
+| Input noise at 500 kHz, 18 dB | at most 25 nV/rtHz | 15.81 | 14.63 | 18.27 | extracted, noise |
+| 6 / 12 / 18 dB steps | within 0.4 dB | 5.999 / 11.999 / 17.999 | 6.022 / 12.066 / 18.155 | 5.975 / 11.926 / 17.830 | extracted, gain |
+| Largest step error, 10 samples | at most 0.4 dB | 0.006 to 0.065 | | | extracted, gain |
+| Power-down current, analog macro | at most 2 uA | 0.211 | 0.196 | 1.357 | extracted, pd |
+| Least DM phase margin | at least 55 deg | 63.9 | 59.9 | 68.1 | extracted, stab |
+| Least CM phase margin | at least 45 deg | 81.2 | 80.2 | 85.9 | extracted, stab |
+| Bias start-up | at most 400 ns | 53.4 | 45.4 | 36.4 | schematic, bias |
+| Recovery (own row) | at most 1 % | 0.168 | 0.168 | 0.046 | extracted, recovery |
+| Model cutoff against transistors | within 3 % | +1.310 | +1.328 | +1.926 | model against extracted, model |
+| Logic bench failures | 0 | 0 | | | RTL, Verilator |
+| Reset test unknowns | 0 | 0 | | | RTL, Icarus |
+| Routed logic, DRC / setup / hold | 0 / at least 0 / at least 0 ns | 0 / 19.28 / 0.091 | | | routed, slow and fast Liberty with 5% derate |
 | Logic leakage (reported) | none | 46.2 nW | | | typical Liberty, with the interface cells |
 
-The OTA alone (`signoff run signoff/ota.toml`, signoff's own extraction) ended SIGNOFF PASS: DRC and LVS clean, and its loop row met. The model figures come from the model bench (Vigla real-number filter model); every other figure comes from transistors.
-
-In the sign-off the cal bench still raised ngspice's truncation tolerance to 7, and at that setting the StrongARM decided 0 on +7.2 mV at the third search step at tt, so cal calibrated to code 11 where the gain bench's search found 13 (Vigla design failures, section 45). The gain steps gave figures in every run of that sign-off but were judged without a value, because the first operating point at 0 dB had failed before a stronger shunt was tried; the single runs above take 1e9 Ohm at once.
-
-With the truncation tolerance at 1, `signoff sim signoff/vigla.toml cal --corner tt --samples 0` calibrated to code 13 and gave 2.012 MHz, 0.973 dB of mask margin, 1.788 mW and a 6.532 us wake-up, in 30 minutes on a loaded machine; cal at the other corners and its mismatch samples have not been run at that tolerance. In the single gain run, sample 10's operating point at 0 dB still failed at 1e9 Ohm.
+The OTA alone (`signoff run signoff/ota.toml`, signoff's own extraction) ended SIGNOFF PASS: DRC and LVS clean, and its loop row met. The four planted faults are caught. The items still open are project items, listed in `signoff/pending` and in section 7 of the datasheet.
 
 ### 2.1 Run time
 
-The clean clone's `bash .ci/run` took 68 minutes on 8 cores, with some other runs beside it: the filter's sign-off spent 3278 s in its spec stage and 765 s on its planted faults, against CI's aim of 30 minutes. In single-bench runs at tt with a few other runs beside them, cal took 12 to 17 minutes at a truncation tolerance of 7 and 30 minutes at 1, its present setting (it runs nine times with its mismatch samples, so the next whole run will be longer), im3 15 minutes (three runs), gain about 3 minutes (13 runs), and every other bench 5 to 10 minutes; with eight runs on eight cores each run takes up to twice as long. The whole-macro transients set the time: the ADC's sampling and reset edges hold the time step near 0.5 ns over 19.5 us (cal) and 17.5 us (im3). Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`.
+The clean clone's `bash .ci/run` took 74 minutes on 8 cores with nothing else running, against CI's aim of 30 minutes. The filter's sign-off spent 3937 s in its spec stage and 431 s on its planted faults. The whole-macro transients set the time. In that run each cal run took 24 to 30 minutes (nine runs with the mismatch samples) and each im3 run 25 to 27 minutes (three runs), against their limit of 60 minutes, so cal at ff_hot reached half of its limit. Both keep ngspice's truncation tolerance at 1, where the tolerance of 7 that had halved their time turned comparator decisions and gave IM3 that was integration error (Vigla design failures, sections 45 and 47). The ADC's sampling and reset edges hold the time step near 0.5 ns over 19.5 us (cal) and 17.5 us (im3). gain took 3 to 5 minutes a run (13 runs), and every other bench 3 to 13 minutes. Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`.
 
 ## 3 Ports
 
