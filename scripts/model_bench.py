@@ -252,22 +252,30 @@ def build_model(root, folder):
     return binary
 
 
-def run_model(binary, folder, tones, name, code=CODE, gain=GAIN,
-              settle_ns=SETTLE_NS, record_ns=RECORD_NS):
-    """One model run with a coherent multitone; returns the record's window."""
+def launch_model(binary, folder, tones, name, options, timeout=600):
+    """Runs the model testbench on a multitone; returns its output and record."""
     folder = os.path.abspath(folder)
     stimulus = os.path.join(folder, name + ".stim")
     record = os.path.join(folder, name + ".rec")
     with open(stimulus, "w") as handle:
         for frequency, amplitude, phase in tones:
             handle.write(f"{frequency:.6e} {amplitude:.6e} {phase:.6f}\n")
-    result = subprocess.run([binary, f"+stimulus={stimulus}", f"+record={record}",
-                             f"+code={code}", f"+gain={gain}",
-                             f"+settle_ns={settle_ns}", f"+record_ns={record_ns}"],
-                            cwd=folder, capture_output=True, text=True, timeout=600)
+    command = [binary, f"+stimulus={stimulus}", f"+record={record}"]
+    command += [f"+{key}={value}" for key, value in options.items()]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                            timeout=timeout)
     if result.returncode != 0:
         raise BenchError(f"model run {name} failed: {result.stdout[-500:]}")
-    figures = parse_figures(result.stdout, ["fc_hz"])
+    return result.stdout, record
+
+
+def run_model(binary, folder, tones, name, code=CODE, gain=GAIN,
+              settle_ns=SETTLE_NS, record_ns=RECORD_NS):
+    """One model run with a coherent multitone; returns the record's window."""
+    output, record = launch_model(binary, folder, tones, name,
+                                  {"code": code, "gain": gain, "settle_ns": settle_ns,
+                                   "record_ns": record_ns})
+    figures = parse_figures(output, ["fc_hz"])
     t, v = spectrum.load_record(record)
     start = t[0]
     if abs(start - settle_ns * 1e-9) > 1e-12:

@@ -5,7 +5,6 @@
 """The model's noise at the noise bench's setting, outside CI."""
 
 import math
-import subprocess
 import os
 import sys
 
@@ -145,17 +144,11 @@ def read_record(path, sample_ns, record_ns):
 
 
 def noise_record(binary, folder, name, code, gain, average, record_ns=RECORD_NS):
-    folder = os.path.abspath(folder)
-    stimulus = os.path.join(folder, name + ".stim")
-    record = os.path.join(folder, name + ".rec")
-    open(stimulus, "w").close()
-    command = [binary, f"+stimulus={stimulus}", f"+record={record}", f"+code={code}",
-               f"+gain={gain}", f"+settle_ns={SETTLE_NS}", f"+record_ns={record_ns}",
-               f"+sample_ns={SAMPLE_NS}", f"+average={1 if average else 0}"]
-    result = subprocess.run(command, cwd=folder, capture_output=True,
-                            text=True, timeout=3600)
-    if result.returncode != 0:
-        raise model_bench.BenchError(f"model run {name} failed: {result.stdout[-500:]}")
+    _, record = model_bench.launch_model(
+        binary, folder, [], name,
+        {"code": code, "gain": gain, "settle_ns": SETTLE_NS, "record_ns": record_ns,
+         "sample_ns": SAMPLE_NS, "average": 1 if average else 0},
+        timeout=3600)
     return read_record(record, SAMPLE_NS, record_ns)
 
 
