@@ -452,8 +452,7 @@ The noise-free figures rise by 12 to 13 dB for each doubling of the
 tones, as a cubic term gives. At 0.4 Vppd each the model reads -85.7 dBc.
 The im3 bench on transistors gave -70.70 dBc at tt in the clean-clone
 sign-off while it still raised ngspice's truncation tolerance to 7, and
--86.35 dBc with the tolerance at 1 (``signoff sim signoff/vigla.toml im3
---corner tt --samples 0``). The third-order products at 7 were integration
+-86.35 dBc with the tolerance at 1 (``make im3 CORNER=tt``). The third-order products at 7 were integration
 error (Vigla design failures, section 47), so the model and the transistors
 agree at tt within 1 dB. The model's only nonlinearity is OTA2's cubic term,
 fitted to its static transfer.

@@ -296,7 +296,7 @@ With 1e9 Ohm of shunt after the search, mismatch sample 10 at tt still lost the 
 
 ## 47 IM3 and the truncation tolerance
 
-The im3 bench had raised ngspice's truncation tolerance to 7, like cal before section 45. With the tolerance left at 1, `signoff sim signoff/vigla.toml im3 --corner tt --samples 0` gave -86.35 dBc at tt, where the clean-clone sign-off at 7 had given -70.70 dBc. The third-order products at 7 were the integration error of the two-tone transient, not the filter's distortion. The model, whose only nonlinearity is OTA2's static cubic term, reads -85.7 dBc for the same tones, so the 14 dB gap between the model and the transistors of the model document came from the same error. The bench now keeps the tolerance at 1, which takes about twice as long. The next clean-clone sign-off read -85.78, -69.85 and -72.15 dBc at tt, ss_cold and ff_hot.
+The im3 bench had raised ngspice's truncation tolerance to 7, like cal before section 45. With the tolerance left at 1, `make im3 CORNER=tt` gave -86.35 dBc at tt, where the clean-clone sign-off at 7 had given -70.70 dBc. The third-order products at 7 were the integration error of the two-tone transient, not the filter's distortion. The model, whose only nonlinearity is OTA2's static cubic term, reads -85.7 dBc for the same tones, so the 14 dB gap between the model and the transistors of the model document came from the same error. The bench now keeps the tolerance at 1, which takes about twice as long. The next clean-clone sign-off read -85.78, -69.85 and -72.15 dBc at tt, ss_cold and ff_hot.
 
 With the StrongARM of section 43 (4/0.5 um tail, 64/2 um input pair), which decides -2 mV within 6.1 ns at ss_cold on its own, cal at tt on the OTA's own extraction still calibrated to code 11 (2.0949 MHz) where the gain bench's search found 13. A copy of the cal deck stopped at 7 us, which prints the replica output against vref at each strobe (a scratch deck, not kept), gave -16.3, +34.4, +7.2, +20.1 and +13.6 mV at trials 16, 8, 12, 10 and 11, and the comparator decided 0 on the +7.2 mV of trial 12. The same copy with trtol at 1 in place of 7 decided 1 there, on +7.1 mV. The cal deck had raised trtol to 7 to save time points, because ngspice cuts it to 1 whenever XSPICE devices are present. It now leaves trtol at 1. The im3 bench still sets 7, so its search may land one or two codes from the right one. What that does to IM3 was not checked.
 
@@ -321,9 +321,7 @@ The bench figures before and after both changes are below. The figures before at
 
 rep_amp's least margin is now 74.41 deg at tt, 66.17 deg at ss_cold, 75.80 deg at ff_hot and 60.76 deg at ss_cold_bcs. The figures after come from these commands:
 
-    signoff sim signoff/vigla.toml stab --corner tt --samples 0 -j 1 --out build/fin_tt
-    signoff sim signoff/vigla.toml stab --corner ss_cold --samples 0 -j 1 --out build/fin_ss
-    signoff sim signoff/vigla.toml stab --corner ff_hot --samples 0 -j 1 --out build/fin_ff
-    signoff sim benches/crossings.toml stab --corner ss_cold_bcs --samples 0 -j 1 --out build/fin_bcs
+    make stab CORNER=tt        (and CORNER=ss_cold, CORNER=ff_hot)
+    make crossings CROSSING_BENCHES=stab CROSSINGS=ss_cold_bcs
 
 The other three crossings were not run on the bench after the change. Only rep_amp's loop was run there, in the copies above.
