@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings \
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings recovery-fine \
         strobes shares openloop \
         flow logic logic-build wake-trace model model-sweeps model-noise noise-density datasheet clean
 
@@ -169,6 +169,14 @@ openloop: all
 	  --out build/openloop/own
 	signoff sim benches/ota_outside_ci.toml openloop --corner tt --samples 0 \
 	  --out build/openloop/signoff
+
+# the recovery bench at reltol 1e-4 with longer cases, outside CI;
+# RECOVERY_VIEW=--schematic runs the OTA's schematic in place of its extraction
+RECOVERY_FINE    ?= tt_fine,ss_cold_fine,ff_hot_fine
+RECOVERY_VIEW    ?=
+recovery-fine: all
+	signoff sim benches/outside_ci.toml recovery --corner $(RECOVERY_FINE) --samples 0 \
+	  $(RECOVERY_VIEW) -j 3 --out build/recovery_fine$(subst -,_,$(RECOVERY_VIEW))
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high

@@ -8,6 +8,10 @@
 * case selection: supply dip, outputs held at vss, outputs held at vdda
 .param dip=0 hold_low=0 hold_high=0
 .param t_dip=1.5u v_dip=0.3
+* Outside CI (make recovery-fine): fine=1 runs at reltol 1e-4, and extra
+* lengthens every case, so that a slow cycle has room to show.
+.param fine=0 extra=0
+.csparam fine=fine extra=extra
 
 * ------------------------------------------------------------------
 * supplies and pins
@@ -93,6 +97,20 @@ set noaskquit
 * No transient fallback for the operating point: each run starts from
 * Newton's solution or stops with an error.
 optran 1 1 1 0 0 0
+set fine_run = $&fine
+echo "recovery at reltol 1e-4: $fine_run (1 = yes)"
+let dip_stop = 6.5e-6 + $&extra
+let dip_mid = dip_stop - 0.5e-6
+let dip_from = dip_stop - 1e-6
+let rail_stop = 3.5e-6 + $&extra
+let rail_mid = rail_stop - 0.5e-6
+let rail_from = rail_stop - 1e-6
+set dip_stop = "$&dip_stop"
+set dip_mid = "$&dip_mid"
+set dip_from = "$&dip_from"
+set rail_stop = "$&rail_stop"
+set rail_mid = "$&rail_mid"
+set rail_from = "$&rail_from"
 
 * Every window is a whole number of clock periods (16 or 32), so the ADC
 * load's kicks average out.
@@ -104,16 +122,19 @@ optran 1 1 1 0 0 0
 * ------------------------------------------------------------------
 alterparam dip=1
 reset
-tran 2n 6.5u 0 5n
+if $fine_run > 0
+  option reltol=1e-4
+end
+tran 2n $dip_stop 0 5n
 echo "start of the dip case: Newton operating point, outputs free"
 let vod = v(outp) - v(outn)
 let vcmo = (v(outp) + v(outn)) / 2
 meas tran vod_ref avg vod from=0.5u to=1.5u
 meas tran cm_ref  avg vcmo from=0.5u to=1.5u
-meas tran vod_a avg vod from=5.5u to=6u
-meas tran vod_b avg vod from=6u to=6.5u
-meas tran cm_a  avg vcmo from=5.5u to=6u
-meas tran cm_b  avg vcmo from=6u to=6.5u
+meas tran vod_a avg vod from=$dip_from to=$dip_mid
+meas tran vod_b avg vod from=$dip_mid to=$dip_stop
+meas tran cm_a  avg vcmo from=$dip_from to=$dip_mid
+meas tran cm_b  avg vcmo from=$dip_mid to=$dip_stop
 let err = max(abs(vod_a - vod_ref), abs(vod_b - vod_ref))
 let err = max(err, max(abs(cm_a - cm_ref), abs(cm_b - cm_ref)))
 let err_dip = 100 * err / abs(vod_ref)
@@ -141,14 +162,17 @@ foreach rail 0 1
     set name = vdda
   end
   reset
-  tran 2n 3.5u 0 5n
+  if $fine_run > 0
+    option reltol=1e-4
+  end
+  tran 2n $rail_stop 0 5n
   echo "start of the $name case: Newton operating point, outputs held at $name"
   let vod = v(outp) - v(outn)
   let vcmo = (v(outp) + v(outn)) / 2
-  meas tran vod_a avg vod from=2.5u to=3u
-  meas tran vod_b avg vod from=3u to=3.5u
-  meas tran cm_a  avg vcmo from=2.5u to=3u
-  meas tran cm_b  avg vcmo from=3u to=3.5u
+  meas tran vod_a avg vod from=$rail_from to=$rail_mid
+  meas tran vod_b avg vod from=$rail_mid to=$rail_stop
+  meas tran cm_a  avg vcmo from=$rail_from to=$rail_mid
+  meas tran cm_b  avg vcmo from=$rail_mid to=$rail_stop
   let err = max(abs(vod_a - $vod_ref), abs(vod_b - $vod_ref))
   let err = max(err, max(abs(cm_a - $cm_ref), abs(cm_b - $cm_ref)))
   let err_case = 100 * err / abs($vod_ref)
