@@ -12,7 +12,7 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
-.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings recovery-fine \
+.PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings recovery-fine stab-shunts \
         strobes shares openloop \
         flow logic logic-build wake-trace model model-sweeps model-noise noise-density datasheet clean
 
@@ -178,17 +178,24 @@ recovery-fine: all
 	signoff sim benches/outside_ci.toml recovery --corner $(RECOVERY_FINE) --samples 0 \
 	  $(RECOVERY_VIEW) -j 3 --out build/recovery_fine$(subst -,_,$(RECOVERY_VIEW))
 
+# the stability bench with weaker and stronger node shunts, outside CI
+STAB_SHUNTS ?= tt_shunt_1e8,tt_shunt_1e12,ss_cold_bcs_shunt_1e8,ss_cold_bcs_shunt_1e12
+stab-shunts: all
+	signoff sim benches/outside_ci.toml stab --corner $(STAB_SHUNTS) --samples 0 \
+	  -j 2 --out build/stab_shunts
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS       := ss_cold_bcs,ff_hot_low_wcs,ss_hot_low,ff_cold_high
 CROSSING_BENCHES := stab bias gain recovery
 
 CROSSING_FLAGS   ?=
 CROSSING_CORES   ?= 4
+CROSSING_OUT     ?= build/crossings
 
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  --samples 0 $(CROSSING_FLAGS) -j $(CROSSING_CORES) --out build/crossings > build/crossings.log 2>&1; \
-	  status=$$?; cat build/crossings.log; exit $$status
+	  --samples 0 $(CROSSING_FLAGS) -j $(CROSSING_CORES) --out $(CROSSING_OUT) > $(CROSSING_OUT).log 2>&1; \
+	  status=$$?; cat $(CROSSING_OUT).log; exit $$status
 
 # logic through the stock OpenROAD flow, slow and fast corners
 FLOW_CORES   ?= 2

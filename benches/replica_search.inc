@@ -7,10 +7,21 @@
 * the core on and the replica off for .ac and .noise, and the code and the
 * supply in the shell variables code and vhi.
 
+* Every node's shunt during the search. In power-down at the start of each
+* step the bias, vcm_gen and rep_amp nodes hang on leakage alone, and at the
+* fast, cold, high-supply crossing Newton found that state only with a
+* stronger shunt than the 1e11 Ohm of the corners (failure note 49).
+.param search_shunt=1e11
+.csparam search_shunt=search_shunt
+
 .control
 * Newton only: the transient fallback is switched off, so an operating point
 * that Newton (with gmin and source stepping) cannot find stops the run.
 optran 1 1 1 0 1u 0
+let shunt_ohm = $&search_shunt
+set shunt_ohm = "$&shunt_ohm"
+option rshunt=$shunt_ohm
+echo "shunt to ground on every node during the search: $shunt_ohm Ohm"
 
 * five-step search over the replica, MSB first
 * Search state lives in shell variables, because every tran opens a new plot.

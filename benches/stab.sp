@@ -123,12 +123,13 @@ vp3   ramp ramp_a dc 0 ac 0
 ij3   0 ramp dc 0 ac 0
 
 * The open cap units behind the cap_array switches float on junction
-* leakage alone. With 1e12 Ohm of shunt the operating point at ss_cold_bcs
-* failed in Newton, gmin and source stepping, and with 1e8 Ohm source
-* stepping stalled there. 1e8 Ohm also pulled the feed-forward gates 73 mV
-* low at tt through the shunts along their bias resistors, which cost
-* 2.7 deg of DM margin. At 1e10 Ohm no margin moves by more than 0.1 deg.
-.options method=gear rshunt=1e10
+* leakage alone, so every node gets a shunt. Too weak a shunt loses the
+* operating point at ss_cold_bcs, and too strong a one pulls the
+* feed-forward gates low through the shunts along their bias resistors.
+* make stab-shunts runs the bench at 1e8 and 1e12 Ohm.
+.param shunt=1e10
+.csparam shunt=shunt
+.options method=gear
 
 .control
 set noaskquit
@@ -136,6 +137,10 @@ set noaskquit
 * Newton only. A failed analysis leaves the previous plot current, so
 * every analysis is checked for a plot of its own.
 optran 1 1 1 0 1u 0
+let shunt_ohm = $&shunt
+set shunt_ohm = "$&shunt_ohm"
+option rshunt=$shunt_ohm
+echo "shunt to ground on every node: $shunt_ohm Ohm"
 
 * logic high level, read from an operating point before the runs
 op
@@ -188,7 +193,9 @@ foreach code 16 0 31
     let ivdda = -i(vdda) * 1e3
     echo "vo1_cm_{$case}_v = $&o1_cm"
     echo "vo2_cm_{$case}_v = $&o2_cm"
+    let ff_gate = v(xfilter.xota1.fa)
     echo "ivdda_{$case}_ma = $&ivdda"
+    echo "vff_gate1_{$case}_v = $&ff_gate"
     if (abs(o1_cm - vcm_ref) > 0.1) | (abs(o2_cm - vcm_ref) > 0.1)
       echo "error: $case, output common mode off vcm, operating point not trusted"
       set broken = 1
