@@ -533,7 +533,7 @@ The cutoff at 0 dB and the gain at 200 kHz at every code and gain setting
 are shown below. They come from the model with the parameters that the model
 bench fitted at tt (``make model-sweeps CORNER=tt``), and the same figures
 are tabulated in Vigla real-number filter model, section 4. The codes span
-1.50 to 2.76 MHz, and code 14 gives 2.0015 MHz in the model's transient. The
+1.50 to 2.76 MHz, and code 14 gives 2.0007 MHz in the model's transient. The
 gain at 200 kHz stays within 0.034 dB of its setting at every code.
 
 .. image:: response_codes.png
@@ -545,10 +545,11 @@ gain at 200 kHz stays within 0.034 dB of its setting at every code.
 
 The worst IM3 of two tones at 0.8 and 0.9 MHz, at 0 dB and code 16, is
 shown below against the amplitude of each tone. It comes from the model with
-its noise off (``make model-sweeps CORNER=tt``). The model reads -85.4 dBc at
-0.4 Vppd, where the im3 bench on transistors gives -85.78 dBc at tt
-(section 4). The model's only nonlinearity is a cubic term fitted to OTA2's
-static transfer.
+its noise off (``make model-sweeps CORNER=tt``). The model reads -91.35 dBc
+at 0.4 Vppd, where the im3 bench on transistors gives -85.78 dBc at tt
+(section 4), so the curve's level is the model's and reads 5.6 dB low. The
+model's only nonlinearity is a cubic term fitted to OTA2's static transfer
+(Vigla real-number filter model, section 4.2).
 
 .. image:: im3_amplitude.png
    :alt: IM3 against tone amplitude, from the model

@@ -154,11 +154,9 @@ holds the known answers of the fits.
 
 The model's cutoff at 0 dB is compared below with vigla_core's at the same
 corner and at the code that the core's replica search found. The limit is
-the specification's +-3%. The figures come from
-``signoff sim signoff/vigla.toml model --corner tt,ss_cold,ff_hot``, run
-after the last clean-clone sign-off once the core deck took a 1e9 Ohm shunt
-for its small-signal operating point, with the drawn OTA extracted and the
-other cells as schematics.
+the specification's +-3%. The figures come from ``make model CORNER=tt``
+(and CORNER=ss_cold, CORNER=ff_hot), with the drawn OTA extracted and the
+other cells as schematics, and they match the last clean-clone sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -172,32 +170,28 @@ other cells as schematics.
    * - tt
      - 13
      - 2.0407
-     - 2.0140
-     - +1.325
+     - 2.0143
+     - +1.310
    * - ss_cold
      - 4
      - 2.0878
-     - 2.0623
-     - +1.235
+     - 2.0604
+     - +1.328
    * - ff_hot
      - 23
      - 2.0387
-     - 2.0062
-     - +1.620
+     - 2.0002
+     - +1.926
 
 The core deck wakes the core from power-down through the replica search, as
-the gain bench does, and Newton alone solves each operating point. In the
-last clean-clone sign-off the operating point at tt failed before it took
-the 1e9 Ohm shunt at once, and the row was judged without a value there
-(Vigla design failures, section 40). An earlier form of the deck, at code 16
-with the transient fallback, gave +0.946 % at tt and +1.476 % at ff_hot, and
-at ss_cold a fallback state with -7.73 dB at 200 kHz, which the script
-rejected.
+the gain bench does, and Newton alone solves each operating point (Vigla
+design failures, sections 40 and 46). Its search ends at codes 4 and 23 at
+ss_cold and ff_hot, where the cal bench's whole macro ends at 6 and 24, so
+each side of the comparison is taken at the core deck's own code.
 
-The block figures behind these rows are listed below. The ss_cold column
-comes from a run whose block decks were the same and whose core deck was an
-earlier form. At ss_cold R3 reads 1.7 kOhm above R2, from the on-resistance
-of its dummy switch.
+The block figures behind these rows are listed below, from the same runs. At
+ss_cold R3 reads 1.7 kOhm above R2, from the on-resistance of its dummy
+switch.
 
 .. list-table::
    :header-rows: 1
@@ -220,25 +214,25 @@ of its dummy switch.
      - 29.39, 29.42, 20.78
      - 34.86, 36.60, 25.87
    * - OTA1 gain, pole
-     - 388.7, 1.634 MHz
-     - 151.6, 3.006 MHz
-     - 2867, 221 kHz
+     - 367.3, 1.600 MHz
+     - 167.0, 2.626 MHz
+     - 2024, 295 kHz
    * - OTA2 gain, pole
-     - 435.9, 1.570 MHz
-     - 161.3, 2.911 MHz
-     - 3226, 221 kHz
+     - 421.6, 1.496 MHz
+     - 184.9, 2.470 MHz
+     - 2437, 271 kHz
    * - OTA_CUBIC (1/V^2)
-     - 0.306
-     - 4.61
-     - 0.375
+     - 0.163
+     - 0.564
+     - 0.218
    * - OTA_NOISE (nV/rtHz)
-     - 7.58
-     - 9.13
-     - 6.91
+     - 7.63
+     - 9.26
+     - 6.92
    * - START_NS
-     - 186.9
-     - 198.1
-     - 289.6
+     - 215.7
+     - 207.6
+     - 297.7
 
 4 Sweeps on the model
 =====================
@@ -266,132 +260,132 @@ equations and from a transient of the model. At tt the codes span 1.50 to
      - fc, transient (MHz)
    * - 0
      - 1.7909
-     - 2.7601
-     - 2.7572
+     - 2.7594
+     - 2.7565
    * - 1
      - 1.8391
-     - 2.6876
-     - 2.6848
+     - 2.6869
+     - 2.6841
    * - 2
      - 1.8874
-     - 2.6188
-     - 2.6160
+     - 2.6181
+     - 2.6153
    * - 3
      - 1.9356
-     - 2.5534
-     - 2.5507
+     - 2.5528
+     - 2.5501
    * - 4
      - 1.9839
-     - 2.4912
-     - 2.4886
+     - 2.4906
+     - 2.4879
    * - 5
      - 2.0321
-     - 2.4320
-     - 2.4294
+     - 2.4314
+     - 2.4288
    * - 6
      - 2.0803
-     - 2.3756
-     - 2.3730
+     - 2.3749
+     - 2.3724
    * - 7
      - 2.1286
-     - 2.3216
-     - 2.3192
+     - 2.3210
+     - 2.3185
    * - 8
      - 2.1768
-     - 2.2701
-     - 2.2677
+     - 2.2695
+     - 2.2671
    * - 9
      - 2.2251
-     - 2.2208
-     - 2.2185
+     - 2.2202
+     - 2.2179
    * - 10
      - 2.2733
-     - 2.1737
-     - 2.1714
+     - 2.1731
+     - 2.1707
    * - 11
      - 2.3216
-     - 2.1284
-     - 2.1262
+     - 2.1279
+     - 2.1256
    * - 12
      - 2.3698
-     - 2.0851
-     - 2.0828
+     - 2.0845
+     - 2.0822
    * - 13
      - 2.4180
-     - 2.0434
-     - 2.0412
+     - 2.0428
+     - 2.0407
    * - 14
      - 2.4663
-     - 2.0034
-     - 2.0012
+     - 2.0028
+     - 2.0007
    * - 15
      - 2.5145
-     - 1.9649
-     - 1.9629
+     - 1.9644
+     - 1.9623
    * - 16
      - 2.5628
-     - 1.9279
-     - 1.9258
+     - 1.9274
+     - 1.9253
    * - 17
      - 2.6110
-     - 1.8923
-     - 1.8902
+     - 1.8917
+     - 1.8897
    * - 18
      - 2.6592
-     - 1.8579
-     - 1.8559
+     - 1.8574
+     - 1.8554
    * - 19
      - 2.7075
-     - 1.8248
-     - 1.8228
+     - 1.8242
+     - 1.8223
    * - 20
      - 2.7557
-     - 1.7928
-     - 1.7909
+     - 1.7923
+     - 1.7903
    * - 21
      - 2.8040
-     - 1.7619
-     - 1.7601
+     - 1.7614
+     - 1.7596
    * - 22
      - 2.8522
-     - 1.7321
-     - 1.7303
+     - 1.7316
+     - 1.7298
    * - 23
      - 2.9005
-     - 1.7033
-     - 1.7014
+     - 1.7028
+     - 1.7009
    * - 24
      - 2.9487
-     - 1.6754
-     - 1.6736
+     - 1.6749
+     - 1.6731
    * - 25
      - 2.9969
-     - 1.6484
-     - 1.6467
+     - 1.6479
+     - 1.6462
    * - 26
      - 3.0452
-     - 1.6223
-     - 1.6206
+     - 1.6218
+     - 1.6201
    * - 27
      - 3.0934
-     - 1.5970
-     - 1.5952
+     - 1.5965
+     - 1.5948
    * - 28
      - 3.1417
-     - 1.5725
-     - 1.5708
+     - 1.5720
+     - 1.5703
    * - 29
      - 3.1899
-     - 1.5487
-     - 1.5471
+     - 1.5482
+     - 1.5466
    * - 30
      - 3.2381
-     - 1.5256
-     - 1.5240
+     - 1.5251
+     - 1.5235
    * - 31
      - 3.2864
-     - 1.5032
-     - 1.5015
+     - 1.5027
+     - 1.5011
 
 4.2 IM3 against tone amplitude
 ------------------------------
@@ -412,50 +406,52 @@ off, as the transistor transients have.
      - 30-40 us
      - Worst (dBc)
    * - 0.10
-     - -111.00
-     - -111.00
-     - -111.00
-     - -111.00
-     - -111.00
+     - -116.04
+     - -116.04
+     - -116.04
+     - -116.04
+     - -116.04
    * - 0.20
-     - -98.74
-     - -98.74
-     - -98.74
-     - -98.74
-     - -98.74
+     - -103.88
+     - -103.88
+     - -103.88
+     - -103.88
+     - -103.88
    * - 0.30
-     - -91.30
-     - -91.30
-     - -91.30
-     - -91.30
-     - -91.30
+     - -96.64
+     - -96.64
+     - -96.64
+     - -96.64
+     - -96.64
    * - 0.40
-     - -85.71
-     - -85.71
-     - -85.71
-     - -85.71
-     - -85.71
+     - -91.35
+     - -91.35
+     - -91.35
+     - -91.35
+     - -91.35
    * - 0.50
-     - -80.95
-     - -80.95
-     - -80.95
-     - -80.95
-     - -80.95
+     - -87.08
+     - -87.08
+     - -87.08
+     - -87.08
+     - -87.08
    * - 0.60
-     - -76.42
-     - -76.42
-     - -76.42
-     - -76.42
-     - -76.42
+     - -83.38
+     - -83.38
+     - -83.38
+     - -83.38
+     - -83.38
 
-The noise-free figures rise by 12 to 13 dB for each doubling of the
-tones, as a cubic term gives. At 0.4 Vppd each the model reads -85.7 dBc.
-The im3 bench on transistors gave -70.70 dBc at tt in the clean-clone
-sign-off while it still raised ngspice's truncation tolerance to 7, and
--86.35 dBc with the tolerance at 1 (``make im3 CORNER=tt``). The third-order products at 7 were integration
-error (Vigla design failures, section 47), so the model and the transistors
-agree at tt within 1 dB. The model's only nonlinearity is OTA2's cubic term,
-fitted to its static transfer.
+The noise-free figures rise by 12 dB for each doubling of the tones, as a
+cubic term gives. At 0.4 Vppd each the model reads -91.35 dBc, where the im3
+bench on transistors gave -85.78 dBc at tt in the last clean-clone sign-off,
+so the model reads 5.6 dB low. The model's only nonlinearity is OTA2's cubic
+term, fitted to its static transfer. Since the OTA's CMFB and output sinks
+were changed (Vigla design failures, section 44) that fit gives 0.163 /V^2
+at tt, about half of its earlier value, while the transistors' IM3 stayed
+near -86 dBc. The gap was not traced. The model leaves out OTA1's
+nonlinearity, the dynamic part of OTA2's and that of the array switches, and
+IM3 is judged on the transistors alone.
 
 With the noise on, the third-order bins hold the noise of the record and
 not the distortion, so these figures fall as the tones grow. The record is
@@ -474,41 +470,41 @@ density with the noise bench.
      - 30-40 us
      - Worst (dBc)
    * - 0.10
-     - -65.76
-     - -62.59
-     - -59.53
-     - -60.02
-     - -59.53
+     - -61.34
+     - -61.49
+     - -59.70
+     - -57.93
+     - -57.93
    * - 0.20
-     - -71.52
-     - -68.52
-     - -65.43
-     - -65.89
-     - -65.43
+     - -67.33
+     - -67.45
+     - -65.79
+     - -63.89
+     - -63.89
    * - 0.30
-     - -74.32
-     - -71.74
-     - -68.57
-     - -69.00
-     - -68.57
+     - -70.77
+     - -70.81
+     - -69.48
+     - -67.25
+     - -67.25
    * - 0.40
-     - -75.42
-     - -73.53
-     - -70.28
-     - -70.66
-     - -70.28
+     - -73.08
+     - -72.97
+     - -72.33
+     - -69.41
+     - -69.41
    * - 0.50
-     - -75.13
-     - -74.06
-     - -70.82
-     - -71.19
-     - -70.82
+     - -74.63
+     - -74.30
+     - -74.86
+     - -70.78
+     - -70.78
    * - 0.60
-     - -73.55
-     - -73.16
-     - -70.16
-     - -70.58
-     - -70.16
+     - -75.43
+     - -74.87
+     - -76.10
+     - -71.49
+     - -71.49
 
 4.3 Gain steps over the codes
 -----------------------------
@@ -517,8 +513,8 @@ The steps at 200 kHz against the 0 dB setting are given below for every
 code. The specification's limit is 0.4 dB from nominal. The largest error
 is 0.0018 dB (18 dB step, code 31). The model holds the measured resistance
 of each gain setting and no mismatch, so this sweep shows the finite OTA
-gain and the code alone. The gain bench on transistors gave 5.999, 11.998
-and 17.998 dB at tt.
+gain and the code alone. The gain bench on transistors gave 5.999, 11.999
+and 17.999 dB at tt in the last clean-clone sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -530,162 +526,162 @@ and 17.998 dB at tt.
      - 12 dB step (dB)
      - 18 dB step (dB)
    * - 0
-     - -0.0307
+     - -0.0316
      - 6.0004
      - 11.9999
      - 17.9999
    * - 1
-     - -0.0307
+     - -0.0317
      - 6.0004
      - 11.9999
      - 17.9998
    * - 2
-     - -0.0307
+     - -0.0317
      - 6.0004
      - 11.9999
      - 17.9998
    * - 3
-     - -0.0308
+     - -0.0317
      - 6.0004
      - 11.9999
      - 17.9998
    * - 4
-     - -0.0308
+     - -0.0317
      - 6.0004
      - 11.9999
      - 17.9997
    * - 5
-     - -0.0308
+     - -0.0317
      - 6.0004
      - 11.9998
      - 17.9997
    * - 6
-     - -0.0308
+     - -0.0318
      - 6.0004
      - 11.9998
      - 17.9997
    * - 7
-     - -0.0309
+     - -0.0318
      - 6.0004
      - 11.9998
      - 17.9996
    * - 8
-     - -0.0309
+     - -0.0318
      - 6.0004
      - 11.9998
      - 17.9996
    * - 9
-     - -0.0309
+     - -0.0319
      - 6.0004
      - 11.9998
-     - 17.9995
+     - 17.9996
    * - 10
-     - -0.0310
+     - -0.0319
      - 6.0003
      - 11.9998
      - 17.9995
    * - 11
-     - -0.0310
+     - -0.0319
      - 6.0003
      - 11.9997
      - 17.9995
    * - 12
-     - -0.0310
+     - -0.0320
      - 6.0003
      - 11.9997
      - 17.9994
    * - 13
-     - -0.0311
+     - -0.0320
      - 6.0003
      - 11.9997
      - 17.9994
    * - 14
-     - -0.0311
+     - -0.0321
      - 6.0003
      - 11.9997
      - 17.9993
    * - 15
-     - -0.0312
+     - -0.0321
      - 6.0003
      - 11.9997
      - 17.9993
    * - 16
-     - -0.0312
+     - -0.0322
      - 6.0003
      - 11.9996
      - 17.9992
    * - 17
-     - -0.0313
+     - -0.0322
      - 6.0003
      - 11.9996
-     - 17.9992
+     - 17.9991
    * - 18
-     - -0.0313
+     - -0.0323
      - 6.0003
      - 11.9996
      - 17.9991
    * - 19
-     - -0.0314
+     - -0.0323
      - 6.0003
      - 11.9996
      - 17.9990
    * - 20
-     - -0.0315
+     - -0.0324
      - 6.0003
      - 11.9995
      - 17.9990
    * - 21
-     - -0.0315
+     - -0.0325
      - 6.0003
      - 11.9995
      - 17.9989
    * - 22
-     - -0.0316
+     - -0.0325
      - 6.0003
      - 11.9995
-     - 17.9989
+     - 17.9988
    * - 23
-     - -0.0317
+     - -0.0326
      - 6.0002
-     - 11.9995
+     - 11.9994
      - 17.9988
    * - 24
-     - -0.0317
+     - -0.0327
      - 6.0002
      - 11.9994
      - 17.9987
    * - 25
-     - -0.0318
+     - -0.0328
      - 6.0002
      - 11.9994
-     - 17.9987
+     - 17.9986
    * - 26
-     - -0.0319
+     - -0.0329
      - 6.0002
      - 11.9994
      - 17.9986
    * - 27
-     - -0.0320
+     - -0.0329
      - 6.0002
      - 11.9993
      - 17.9985
    * - 28
-     - -0.0321
-     - 6.0002
-     - 11.9993
-     - 17.9985
-   * - 29
-     - -0.0322
+     - -0.0330
      - 6.0002
      - 11.9993
      - 17.9984
+   * - 29
+     - -0.0331
+     - 6.0002
+     - 11.9993
+     - 17.9983
    * - 30
-     - -0.0323
+     - -0.0332
      - 6.0002
      - 11.9992
-     - 17.9983
+     - 17.9982
    * - 31
-     - -0.0324
+     - -0.0333
      - 6.0002
      - 11.9992
      - 17.9982

@@ -325,3 +325,11 @@ rep_amp's least margin is now 74.41 deg at tt, 66.17 deg at ss_cold, 75.80 deg a
     make crossings CROSSING_BENCHES=stab CROSSINGS=ss_cold_bcs
 
 The other three crossings were not run on the bench after the change. Only rep_amp's loop was run there, in the copies above.
+
+## 49 Power-down operating point at the fast, cold crossing
+
+The first whole run of `make crossings` on the present design, with 1e11 Ohm of shunt on every node at every crossing, stopped the gain bench at ff -40 C 1.32 V with bcs passives. The fourth step of the replica search (trial code 26) starts, as every step does, from the operating point of the power-down state, and Newton, gmin stepping and source stepping all failed on it. In power-down the nodes of bias, vcm_gen and rep_amp are held only by leakage, which at -40 C is small beside the 1e-11 S of the shunt. The search now takes its shunt from the parameter search_shunt (1e11 Ohm in CI), and benches/crossings.toml sets 3e10 Ohm at this crossing alone, because 1e10 Ohm had lost the same state in gain mismatch sample 5 at tt (section 40). With it the search found code 25 and the steps read 5.963, 11.891 and 17.750 dB, 0.250 dB from their settings at the worst:
+
+    make crossings CROSSING_BENCHES=gain CROSSINGS=ff_cold_high CROSSING_CORES=1 CROSSING_OUT=build/crossings_gain_ffc
+
+A power-down state whose inner nodes are held at a rail would remove the dependence on the shunt. It was not built.
