@@ -333,3 +333,7 @@ The first whole run of `make crossings` on the present design, with 1e11 Ohm of 
     make crossings CROSSING_BENCHES=gain CROSSINGS=ff_cold_high CROSSING_CORES=1 CROSSING_OUT=build/crossings_gain_ffc
 
 A power-down state whose inner nodes are held at a rail would remove the dependence on the shunt. It was not built.
+
+## 50 Overlap capacitance counted twice in the project's extraction
+
+In the open-loop bench at tt the project's extraction of the OTA gave 257 MHz of unity-gain frequency where signoff's extraction of the same layout gave 268 MHz. The kit's transistor models take pre_layout=1 by default, which adds an allowance for the drawn overlaps and the gate's fringe to the charge model. signoff's extraction sets pre_layout=0 on every transistor, because the extracted capacitance already holds them, and the project's extraction did not, so the filter's benches counted that capacitance twice. A second fault was found on the way: Magic's merged instance carries the junction areas and perimeters of one finger times M, and the edge fingers of a strip have more diffusion than the inner ones, so o1b carried 62.2 pm² of drain area against 47.2 on o1a. layout/extract.tcl now writes pre_layout=0 and shares the areas and perimeters of an unmerged pass evenly over M, which gives every net the same totals as signoff's extraction. The project's extraction now reads 267.99 MHz, 62.20 deg and 53.86 dB, against 267.93 MHz, 62.20 deg and 53.86 dB for signoff's (`make openloop`). The input offset without mismatch, -0.04 uV against +20 uV, is the one difference left, and its cause was not found.
