@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 BENCHES    := cal im3 noise gain pd stab bias
 
 .PHONY: all netlist rtl layout plot test signoff pending $(BENCHES) ramp por-ramp offsets decide headroom crossings recovery-fine \
-        strobes shares openloop \
+        strobes shares openloop plates im3-plates \
         flow logic logic-build wake-trace model model-sweeps model-noise noise-density datasheet clean
 
 all: netlist rtl layout
@@ -169,6 +169,18 @@ openloop: all
 	  --out build/openloop/own
 	signoff sim benches/ota_outside_ci.toml openloop --corner tt --samples 0 \
 	  --out build/openloop/signoff
+
+# leakage on the open plates of one cap array, swept from below vss to
+# the virtual ground, outside CI
+plates: all
+	signoff sim benches/outside_ci.toml plates --corner ss_cold,ff_hot --samples 0 \
+	  --out build/plates
+
+# the im3 bench with the open plates of the cap arrays set to vss after the
+# search, one corner, outside CI
+im3-plates: all
+	signoff sim benches/outside_ci.toml im3_plates --corner $(CORNER) --samples 0 \
+	  --out build/im3_plates_$(CORNER)
 
 # the recovery bench at reltol 1e-4 with longer cases, outside CI;
 # RECOVERY_VIEW=--schematic runs the OTA's schematic in place of its extraction
