@@ -177,10 +177,12 @@ plates: all
 	  --out build/plates
 
 # the im3 bench with the open plates of the cap arrays set to vss after the
-# search, one corner, outside CI
+# search, one corner, outside CI; PLATE_LEVEL=v sets them to v instead
+PLATE_LEVEL ?=
 im3-plates: all
 	signoff sim benches/outside_ci.toml im3_plates --corner $(CORNER) --samples 0 \
-	  --out build/im3_plates_$(CORNER)
+	  $(if $(PLATE_LEVEL),--at plate_level=$(PLATE_LEVEL)) \
+	  --out build/im3_plates_$(CORNER)$(if $(PLATE_LEVEL),_$(PLATE_LEVEL))
 
 # the recovery bench at reltol 1e-4 with longer cases, outside CI;
 # RECOVERY_VIEW=--schematic runs the OTA's schematic in place of its extraction

@@ -16,10 +16,13 @@ bsig sigd 0 v = {tone} * (sin(2*pi*{f1}*time) + sin(2*pi*{f2}*time + 1.0))
 * open plates
 * After the last code change (about 6.53 us) every plate whose bank is off
 * is pulled for 200 ns to plate_level plus its output's signal, then
-* released. It then floats at plate_level on average, as junction leakage
-* leaves it in silicon, where the replica search leaves it near the
-* virtual ground. The pull draws only on the OTA outputs, and it ends
-* 0.7 us before the record.
+* released, so it floats at plate_level on average. The replica search
+* leaves the plates near the virtual ground, and leakage moves them far
+* more slowly than this run. The pull draws only on the OTA outputs, and it
+* ends 0.7 us before the record.
+* At ff_hot an off switch conducts from a plate taken below vss and lifts
+* it by more than 10 mV within 20 ns of the release, so the level check
+* stops a run at plate_level=0 there.
 .param plate_level=0 g_clamp={1/30k} t_clamp=6.6u t_release=6.8u
 .csparam plate_level=plate_level t_clamp=t_clamp t_release=t_release
 vclamp clamp 0 pwl(0 0 {t_clamp} 0 {t_clamp + 20n} 1 {t_release - 20n} 1 {t_release} 0)
