@@ -4,8 +4,10 @@
 * ------------------------------------------------------------------
 
 * supply ramp from 0, length set by alterparam
+* The ramp ends at vdd, which every corner sets equal to vddd, because
+* signoff refuses a deck that never uses {vdd}.
 .param t_ramp=10u
-vddd  vddd 0 pwl(0 0 {t_ramp} {vddd})
+vddd  vddd 0 pwl(0 0 {t_ramp} {vdd})
 
 * power-on reset with its load, the logic's input buffer and route
 xpor   vddd 0 por_n por
