@@ -123,10 +123,10 @@ vp3   ramp ramp_a dc 0 ac 0
 ij3   0 ramp dc 0 ac 0
 
 * The open cap units behind the cap_array switches float on junction
-* leakage alone, so every node gets a shunt. Too weak a shunt loses the
-* operating point at ss_cold_bcs, and too strong a one pulls the
-* feed-forward gates low through the shunts along their bias resistors.
-* make stab-shunts runs the bench at 1e8 and 1e12 Ohm.
+* leakage alone, so every node gets a shunt. At 1e8 Ohm the shunts along
+* the feed-forward gates' bias resistors pull those gates low, and the
+* operating point at ss_cold_bcs is lost. make stab-shunts runs the bench
+* at 1e8 and 1e12 Ohm.
 .param shunt=1e10
 .csparam shunt=shunt
 .options method=gear

@@ -302,9 +302,17 @@ With the StrongARM of section 43 (4/0.5 um tail, 64/2 um input pair), which deci
 
 ## 48 Stability bench operating point and rep_amp's margin at ss_cold_bcs
 
-The stab bench ran with 1e12 Ohm of shunt and with ngspice's transient fallback left on. At tt every operating point converged in gmin or source stepping, but at ss_cold_bcs the first ten (code 16 at 0 dB) converged only through the fallback. With the fallback switched off, 1e12 Ohm failed there even from a nodeset near the operating point, and 1e8 Ohm stalled source stepping at 40% of the supply. 1e8 Ohm also moved the circuit at tt. Each OTA's feed-forward gates are biased through a 300 kOhm rppd, which the extraction splits into segments, and the shunts on the segment and model nodes pulled the gates 73 mV low. The supply current fell by 2% and OTA1's DM margin at code 16 by 2.7 deg.
+The stab bench ran with 1e12 Ohm of shunt and with ngspice's transient fallback left on, and at ss_cold_bcs the first ten operating points (code 16 at 0 dB) converged only through the fallback. The bench now switches the fallback off with `optran 1 1 1 0 1u 0`, takes its shunt from the parameter shunt (1e10 Ohm), and checks that every operating point and ac analysis opens a plot of its own, because a failed one leaves the previous plot current. `make stab-shunts` runs it at 1e8 and 1e12 Ohm. The figures below come from that target and from `signoff sim signoff/vigla.toml stab --corner tt --samples 0` at 1e10 Ohm, all after the extraction change of section 50.
 
-The bench now sets 1e10 Ohm and `optran 1 1 1 0 1u 0`, and checks that every operating point and ac analysis opens a plot of its own, because a failed one leaves the previous plot current. Against 1e12 Ohm no margin moved by more than 0.094 deg at tt and 0.092 deg at ss_cold_bcs.
+| Corner | Shunt (Ohm) | OTA1 feed-forward gate, code 16, 0 dB (V) | Supply current (mA) | Least DM (deg) | Least CM (deg) |
+|---|---|---|---|---|---|
+| tt | 1e8 | 0.5072 | 1.777 | 60.85 | 81.30 |
+| tt | 1e10 | 0.5796 | 1.812 | 63.51 | 79.18 |
+| tt | 1e12 | 0.5804 | 1.813 | 63.53 | 79.15 |
+| ss_cold_bcs | 1e8 | no operating point | | | |
+| ss_cold_bcs | 1e12 | 0.5807 | 1.133 | 58.57 | 79.23 |
+
+Each OTA's feed-forward gates are biased through a 300 kOhm rppd, which the extraction splits into segments, and at 1e8 Ohm the shunts on the segment and model nodes pull the gates 73 mV low at tt, so the margins move by 2.7 deg. At ss_cold_bcs that shunt loses the operating point in gmin and source stepping. Between 1e10 and 1e12 Ohm no margin moves by more than 0.03 deg at tt.
 
 The least DM margin at ss_cold_bcs was not an OTA's. It was rep_amp's loop at code 31 (54.72 deg), while OTA1's least was 58.93 deg (code 31, 0 dB, switch open or closed) and OTA2's 66.03 deg. rep_amp is a two-stage Miller amplifier with a nulling resistor. The bcs capacitors shrink its Miller capacitor, which raises the loop's unity-gain frequency (68.6 MHz against 56.8 MHz at ss_cold), and the slow, cold second stage (1.38 mS) with the bcs nulling resistor gives less phase back. Code 31 puts the largest Crep in the feedback path and so has the largest feedback factor.
 
@@ -319,12 +327,12 @@ The bench figures before and after both changes are below. The figures before at
 | ff_hot | 68.1 | 68.05 | OTA1, code 31, 0 dB | 85.9 | 85.89 |
 | ss_cold_bcs | 54.72 | 58.90 | OTA1, code 31, 0 dB | 80.85 | 80.89 |
 
-rep_amp's least margin is now 74.41 deg at tt, 66.17 deg at ss_cold, 75.80 deg at ff_hot and 60.76 deg at ss_cold_bcs. The figures after come from these commands:
+rep_amp's least margin is now 74.41 deg at tt, 66.17 deg at ss_cold, 75.80 deg at ff_hot and 60.76 deg at ss_cold_bcs. The figures after come from these commands, on the extraction before section 50:
 
     make stab CORNER=tt        (and CORNER=ss_cold, CORNER=ff_hot)
     make crossings CROSSING_BENCHES=stab CROSSINGS=ss_cold_bcs
 
-The other three crossings were not run on the bench after the change. Only rep_amp's loop was run there, in the copies above.
+The whole `make crossings` run that followed gave least DM margins of 69.92, 68.95 and 59.44 deg at the other three crossings (section 49).
 
 ## 49 Power-down operating point at the fast, cold crossing
 
@@ -337,3 +345,9 @@ A power-down state whose inner nodes are held at a rail would remove the depende
 ## 50 Overlap capacitance counted twice in the project's extraction
 
 In the open-loop bench at tt the project's extraction of the OTA gave 257 MHz of unity-gain frequency where signoff's extraction of the same layout gave 268 MHz. The kit's transistor models take pre_layout=1 by default, which adds an allowance for the drawn overlaps and the gate's fringe to the charge model. signoff's extraction sets pre_layout=0 on every transistor, because the extracted capacitance already holds them, and the project's extraction did not, so the filter's benches counted that capacitance twice. A second fault was found on the way: Magic's merged instance carries the junction areas and perimeters of one finger times M, and the edge fingers of a strip have more diffusion than the inner ones, so o1b carried 62.2 pm² of drain area against 47.2 on o1a. layout/extract.tcl now writes pre_layout=0 and shares the areas and perimeters of an unmerged pass evenly over M, which gives every net the same totals as signoff's extraction. The project's extraction now reads 267.99 MHz, 62.20 deg and 53.86 dB, against 267.93 MHz, 62.20 deg and 53.86 dB for signoff's (`make openloop`). The input offset without mismatch, -0.04 uV against +20 uV, is the one difference left, and its cause was not found.
+
+## 51 Start-up leaker of the power-on reset on a fast ramp
+
+`make crossings` stopped the bias bench at ff -40 C 1.32 V with bcs passives with "timestep too small" at 2.04 us on the por's node pbias, so por_n was never released and the start-up row has no value there. The start-up's pull-up for a dead reference is one PMOS of 0.15/280 um with its gate at vss. The kit's model is quasi-static, so it shares the channel charge between source and drain as if the channel followed its terminals at once. A 280 um channel takes microseconds to fill, and on the bench's 1 us ramp part of its 0.7 pF of gate charge was drawn from the drain. That drove start_src to -3.9 V, and through MSW it held start near 0.27 V while the reference was still off, so running read high with no current in the reference. The kick came only at 1.95 us, as the ramp's effect on start_src faded, and the bench lost its time step there. Copies of the por alone at that crossing, which were not kept, showed start_src above 0 V with the same channel in 8 or 16 series segments, and a dip to -0.26 V with the single device in the kit's non-quasi-static mode (rfmode=1). In each of them the reference was running 1.5 us into the run and held its state.
+
+A trial of the cell with the leaker as eight 0.15/35 um segments in series ran the bias bench through at all four crossings and at tt, ss_cold and ff_hot (release at ff_cold_high 5.15 us after the ramp, start-up unchanged within 0.05 ns), and left the power-down current at ff_hot at 1.3565 uA. It also stopped `make por-ramp` at tt on the 10 us ramp with "timestep too small" at 14.59 us on pbias, as the output stage switches, where the present cell releases at 15.55 us, and at ss 125 C 1.08 V it moved the release in the bias bench past the bench's 16 us window (16.7 us after the ramp in a copy of the por alone). The earlier release there, 6.99 us after the ramp, came from the same false running flag. The trial was not taken into the cell, because its stop at tt was not explained and the whole macro was not run with it. The case stays on the pending list. `make por-ramp` itself had stopped at signoff's check that a deck uses {vdd}, and its ramp now ends at vdd, which every corner sets equal to vddd.
