@@ -176,25 +176,61 @@ in Icarus and Verilator) are no longer cited.
        section 43).
    * - R1, DR6
      - The whole macro with its logic on a 20 us supply ramp from 0 V with
-       en tied to vddd, at tt (``make ramp``), run with the first circuit
-       and an earlier replica window. It was not rerun after the changes of
-       section 4.
-     - por_n released at 22.8 us, with vddd already at 1.2 V. ready rose at
-       29.4 us with the code that the cal bench found at tt with the same
-       window. ss_cold and ff_hot were not run.
+       en tied to vddd (``make ramp CORNER=ss_cold`` and ``CORNER=ff_hot``,
+       70 and 95 minutes beside other runs). Run on the project's
+       extraction before its change of Vigla design failures, section 50.
+       tt ran with the first circuit and an earlier replica window.
+     - por_n released at full supply at both corners, 25.2 us (1.08 V) at
+       ss_cold and 22.3 us (1.32 V) at ff_hot. ready rose at 31.75 and
+       28.88 us with codes 6 and 24, the codes that the cal bench finds at
+       those corners on a steady supply. At tt por_n released at 22.8 us
+       and ready rose at 29.4 us with the cal bench's code.
    * - Crossings
      - Each block's shortest bench (stab, bias, gain with its replica
        search, recovery) at slow -40 C 1.08 V with bcs passives, fast
        125 C 1.08 V with wcs passives, slow 125 C 1.08 V and fast -40 C
-       1.32 V (``make crossings``).
-     - On the schematic (``make crossings CROSSING_FLAGS=--schematic
-       CROSSING_CORES=2``). Gain steps, bias start-up (21 to 48 ns) and CM
-       margins (at least 67.0 deg) met at all four. The least DM margin was
-       54.5 deg at slow -40 C with bcs passives, under the 55 deg limit.
-       Recovery missed at slow -40 C with bcs passives (123%) and at slow
-       125 C (21.9%, the vdda-start case; its dip case 2.2%), and met at
-       the two fast crossings. Both misses are on the pending list. The
-       calibrated codes were not collected from this run.
+       1.32 V (``make crossings``, on the extraction before section 50 of
+       Vigla design failures). The gain bench at the last crossing was
+       rerun with its own search shunt (``make crossings
+       CROSSING_BENCHES=gain CROSSINGS=ff_cold_high CROSSING_CORES=1
+       CROSSING_OUT=build/crossings_gain_ffc``, design failure 49).
+     - The replica search ended at codes 25, 3, 3 and 25, so the code keeps
+       three codes of room at the hot, low-supply crossings, where one code
+       moves the cutoff by about 2.5%. Least DM margins 58.90, 69.92, 68.95
+       and 59.44 deg, least CM 71.71 deg. Largest step error 0.234, 0.219,
+       0.225 and 0.250 dB. Bias start-up 42.3, 42.1 and 49.3 ns. Recovery
+       0.055, 0.255, 0.264 and 0.228 %. At fast -40 C 1.32 V the bias
+       bench stopped on its supply ramp at the por's pbias node (design
+       failure 51), which is on the pending list.
+   * - Recovery at reltol 1e-4
+     - The recovery bench at reltol 1e-4 with every case 6 us longer, on
+       the OTA's schematic and on its extraction, at tt, ss_cold and ff_hot
+       (``make recovery-fine RECOVERY_VIEW=--schematic`` and ``make
+       recovery-fine``).
+     - Every case settled. The worst error was 0.070 % on the schematic and
+       0.063 % on the extraction, both with the outputs released from
+       vdda, so the cycle of design failure 23 did not start at any corner.
+   * - Cap-array plates
+     - The open banks' plates pulled to a set level 0.7 us before the im3
+       bench's record (``make im3-plates CORNER=ss_cold`` and ``make
+       im3-plates CORNER=ff_hot PLATE_LEVEL=0.37``), and the leakage of one
+       array with its switches off (``make plates``).
+     - Leakage pulls the plates down, to 0.08 V at ss_cold and 0.37 V at
+       ff_hot, where the switch's channel current from vg balances the
+       junction. IM3 read -69.94 dBc at ss_cold with the plates at vss and
+       -71.04 dBc at ff_hot with them at 0.37 V, against -69.85 and -72.15
+       dBc in the sign-off. At ff_hot a pull to vss cannot hold, because the
+       switch lifts the plates from their side within 20 ns.
+   * - Node shunts in the stability bench
+     - The stab bench at 1e8 and 1e12 Ohm of shunt on every node, at tt and
+       slow -40 C 1.08 V with bcs passives (``make stab-shunts``).
+     - Figures in design failure 48. 1e12 Ohm moves no margin by more than
+       0.03 deg at tt against the 1e10 Ohm of CI.
+   * - Open-loop OTA
+     - One OTA in open loop on its schematic, the project's extraction and
+       signoff's extraction at tt (``make openloop``).
+     - After design failure 50 the two extractions agree: 267.99 and
+       267.93 MHz, 62.20 deg and 53.86 dB. The schematic reads 294.49 MHz.
 
 4 Review of the first circuit
 =============================
@@ -219,11 +255,10 @@ below was shown by a run or a reading.
      - The CMFB tail and the controlled output sinks were doubled, so the
        CMFB's range exceeds the pull-up change that the first stage causes.
        The dip now recovers at every corner. With the outputs released from
-       vdda at ss_cold the cycle still started on the schematic. In the
-       last clean-clone sign-off, on the OTA's own extraction at reltol
-       1e-3, every case recovered at every corner (0.491 % at ss_cold),
-       and whether the cycle has left the circuit is not established
-       (design failure 23).
+       vdda at ss_cold the cycle still started on the schematic of that
+       time. On the present design every case settles at every corner, on
+       the OTA's schematic and on its extraction, at reltol 1e-4 with each
+       case 6 us longer (section 3, design failure 23).
      - Row recovery (project's own), recovery bench: outputs released from
        vss and from vdda and a supply dip, each within 1% of the
        undisturbed output, at every corner.
@@ -298,6 +333,7 @@ below was shown by a run or a reading.
      - Runs that the documents cited had no kept decks.
      - minor
      - Kept decks with make targets (por-ramp, offsets, ramp, crossings,
-       decide, headroom, strobes, shares, openloop), section 3. Runs of
+       decide, headroom, strobes, shares, openloop, recovery-fine,
+       stab-shunts, plates, im3-plates), section 3. Runs of
        decks that were not kept are no longer cited with figures.
      - Section 3.

@@ -92,6 +92,10 @@ The runs below are kept outside CI, and the design review records their results.
 | `make strobes` | the replica output against vref, the decision and its delay at each of cal's five strobes at tt, with ngspice's truncation tolerance at 1 and at 7 |
 | `make shares` | the StrongARM's offset per millivolt of threshold shift on each device, and the sigma of each pair, at tt on the schematic |
 | `make openloop` | one OTA in open loop at tt on its schematic, the project's extraction and signoff's own |
+| `make recovery-fine` | the recovery bench at reltol 1e-4 with every case 6 us longer at tt, ss_cold and ff_hot (`RECOVERY_VIEW=--schematic` for the OTA's schematic) |
+| `make stab-shunts` | the stab bench with 1e8 and 1e12 Ohm of shunt on every node at tt and at slow -40 C 1.08 V with bcs passives |
+| `make plates` | leakage of one cap array's open plates against their level at ss_cold and ff_hot |
+| `make im3-plates CORNER=c` | the im3 bench with the open banks' plates pulled to vss (or `PLATE_LEVEL=v`) before the record |
 | `make plot` | renews doc/ota_layout.png from the drawn OTA |
 | `make model-sweeps CORNER=c` | the model's cutoff over all 32 codes, IM3 against tone amplitude and the gain steps over codes (doc/model.rst) |
 | `make model-noise CORNER=c` | the model's input-referred noise density at 500 kHz and 18 dB against its own equations (doc/model.rst) |

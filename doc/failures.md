@@ -92,7 +92,7 @@ vlnggen named the library `.so` when it was given only SystemVerilog sources, so
 
 ## 23 Common-mode relaxation cycle after a supply dip
 
-With the filter enabled at ss_cold, a dip of vdda to 0.3 V for 2 us left the output common mode cycling between about 0.40 and 0.96 V with a period near 3.5 us, and the differential output moved by 30% with it. OTA2's output common mode reaches its own input through C2. Pulled low, the first-stage tail starves (0.13 to 0.18 V across it at ss_cold), the self-biased load turns the PMOS common source off, and the feed-forward tail, a copy of the load current, falls with it. Pulled high, the input pair enters triode and turns the common source hard on. In both directions the first stage moves the pull-up by more than the CMFB's whole range, which is its tail current times its mirrors into the output sinks. The CMFB tail (MCT) and the controlled sinks (MCSA, MCSB) were doubled, and the dip now recovers at tt, ss_cold and ff_hot. With the outputs released from vdda at ss_cold the cycle still starts. Re-centring the CMFB brought the cycle back, and a ratio of feed-forward copy to common-source mirror closer to each other (MPR 4.6 um) did not cure it in one trial. The output common mode now sits 29 mV (ss_cold) to 54 mV (tt) below vcm. The case stays open on the pending list. In the clean-clone sign-off after the changes of section 37 (the project's own extraction of the OTA, reltol 1e-3), the vdda-start case recovered at every corner, to 0.491 % at ss_cold. Whether the cycle has left the circuit or only this run was not established.
+With the filter enabled at ss_cold, a dip of vdda to 0.3 V for 2 us left the output common mode cycling between about 0.40 and 0.96 V with a period near 3.5 us, and the differential output moved by 30% with it. OTA2's output common mode reaches its own input through C2. Pulled low, the first-stage tail starves (0.13 to 0.18 V across it at ss_cold), the self-biased load turns the PMOS common source off, and the feed-forward tail, a copy of the load current, falls with it. Pulled high, the input pair enters triode and turns the common source hard on. In both directions the first stage moves the pull-up by more than the CMFB's whole range, which is its tail current times its mirrors into the output sinks. The CMFB tail (MCT) and the controlled sinks (MCSA, MCSB) were doubled, and the dip now recovers at tt, ss_cold and ff_hot. With the outputs released from vdda at ss_cold the cycle still starts. Re-centring the CMFB brought the cycle back, and a ratio of feed-forward copy to common-source mirror closer to each other (MPR 4.6 um) did not cure it in one trial. The output common mode now sits 29 mV (ss_cold) to 54 mV (tt) below vcm. In the clean-clone sign-off after the changes of section 37 (the project's own extraction of the OTA, reltol 1e-3), the vdda-start case recovered at every corner, to 0.491 % at ss_cold. On the present design the recovery bench at reltol 1e-4, with every case 6 us longer, settles within 0.070 % at tt, ss_cold and ff_hot on the OTA's schematic and within 0.063 % on its extraction (`make recovery-fine RECOVERY_VIEW=--schematic` and `make recovery-fine`), so the cycle did not start in any of those runs.
 
 ## 24 Recovery and stability deck mistakes
 
