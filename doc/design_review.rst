@@ -300,10 +300,11 @@ below was shown by a run or a reading.
      - serious
      - Every bench switches the fallback off with optran, so a failed
        operating point stops the run. The replica search starts each step
-       in power-down and wakes as the logic does, and sets 1e8 Ohm of shunt
-       for the small-signal operating points after it. The stab bench sets
+       in power-down and wakes as the logic does, with 1e11 Ohm of shunt
+       (3e10 Ohm at fast -40 C 1.32 V), and sets 1e8 Ohm for the
+       small-signal operating points after it. The stab bench sets
        1e10 Ohm and checks that every analysis opens a plot of its own
-       (Vigla design failures, sections 40, 46 and 48).
+       (Vigla design failures, sections 40, 46, 48 and 49).
      - The logs of every bench; rows noise, step6 to step18 at every corner
        and step_mismatch with 10 samples, all given a value in the last
        clean-clone sign-off.
