@@ -17,10 +17,12 @@ xcore  vdda vddd_core 0 inp inn outp outn vref g0 g1
 xlogic vddd 0 clk en cmp por_n c0 c1 c2 c3 c4 pd pd_tune rst_rep strobe
 + code0 code1 code2 code3 code4 ready vigla_logic
 
-* Open cap units float on junction leakage alone, and Newton fails on them
-* without a shunt. 1e11 Ohm per node adds about 20 nA over the macro.
+* Open cap units and, in power-down, the OTA outputs float on junction
+* leakage alone, and Newton fails on them without a shunt. With 1e11 Ohm it
+* failed at ss_cold (failure note 52), so 5e10 Ohm per node is set, which
+* adds about 40 nA over the macro.
 * reltol is left at ngspice's default of 1e-3 to shorten the run.
-.options method=gear reltol=1e-3 rshunt=1e11
+.options method=gear reltol=1e-3 rshunt=5e10
 .save i(vdda) i(vdddc) i(vddd) i(vmp) i(vmn) i(vref_src) v(ready) v(pd)
 
 .control

@@ -351,3 +351,7 @@ In the open-loop bench at tt the project's extraction of the OTA gave 257 MHz of
 `make crossings` stopped the bias bench at ff -40 C 1.32 V with bcs passives with "timestep too small" at 2.04 us on the por's node pbias, so por_n was never released and the start-up row has no value there. The start-up's pull-up for a dead reference is one PMOS of 0.15/280 um with its gate at vss. The kit's model is quasi-static, so it shares the channel charge between source and drain as if the channel followed its terminals at once. A 280 um channel takes microseconds to fill, and on the bench's 1 us ramp part of its 0.7 pF of gate charge was drawn from the drain. That drove start_src to -3.9 V, and through MSW it held start near 0.27 V while the reference was still off, so running read high with no current in the reference. The kick came only at 1.95 us, as the ramp's effect on start_src faded, and the bench lost its time step there. Copies of the por alone at that crossing, which were not kept, showed start_src above 0 V with the same channel in 8 or 16 series segments, and a dip to -0.26 V with the single device in the kit's non-quasi-static mode (rfmode=1). In each of them the reference was running 1.5 us into the run and held its state.
 
 A trial of the cell with the leaker as eight 0.15/35 um segments in series ran the bias bench through at all four crossings and at tt, ss_cold and ff_hot (release at ff_cold_high 5.15 us after the ramp, start-up unchanged within 0.05 ns), and left the power-down current at ff_hot at 1.3565 uA. It also stopped `make por-ramp` at tt on the 10 us ramp with "timestep too small" at 14.59 us on pbias, as the output stage switches, where the present cell releases at 15.55 us, and at ss 125 C 1.08 V it moved the release in the bias bench past the bench's 16 us window (16.7 us after the ramp in a copy of the por alone). The earlier release there, 6.99 us after the ramp, came from the same false running flag. The trial was not taken into the cell, because its stop at tt was not explained and the whole macro was not run with it. The case stays on the pending list. `make por-ramp` itself had stopped at signoff's check that a deck uses {vdd}, and its ramp now ends at vdd, which every corner sets equal to vddd.
+
+## 52 Power-down operating point at ss_cold after the extraction change
+
+In the clean-clone sign-off after section 50 the pd bench lost its operating point at ss_cold: Newton, gmin stepping and source stepping all failed on the power-down state with 1e11 Ohm of shunt on every node, and the row powerdown had no value there. In power-down the OTA outputs and the open cap units float on leakage alone, as in section 49. The bench now sets 5e10 Ohm, which adds about 40 nA over the macro to the figure, so the reading errs high. `signoff sim signoff/vigla.toml pd --corner tt,ss_cold,ff_hot --samples 0` then gives 0.2136, 0.1974 and 1.3587 uA.
