@@ -236,15 +236,15 @@ The source column names the view that gave the figure:
    * - cutoff
      - Cutoff after calibration
      - 1.9 to 2.1 MHz
-     - 2.0120
-     - 1.9657
-     - 1.9722
+     - 2.0174
+     - 1.9700
+     - 1.9780
      - extracted
      - cal
    * - cutoff_mismatch
      - Cutoff after calibration, 6 mismatch samples
      - 1.9 to 2.1 MHz
-     - 2.0031 to 2.0469
+     - 2.0086 to 2.0524
      -
      -
      - extracted
@@ -252,17 +252,17 @@ The source column names the view that gave the figure:
    * - im3
      - In-band IM3 at 0 dB gain, two tones of 0.4 Vppd at 0.8 and 0.9 MHz
      - at most -60 dBc
-     - -85.78
-     - -69.85
-     - -72.15
+     - -84.94
+     - -70.31
+     - -73.42
      - extracted
      - im3
    * - im3_stretch
      - In-band IM3, stretch goal (gates nothing)
      - at most -66 dBc
-     - -85.78
-     - -69.85
-     - -72.15
+     - -84.94
+     - -70.31
+     - -73.42
      - extracted
      - im3
    * - noise
@@ -271,7 +271,7 @@ The source column names the view that gave the figure:
      - at most 25 nV/rtHz
      - 15.81
      - 14.63
-     - 18.27
+     - 18.28
      - extracted
      - noise
    * - step6
@@ -293,8 +293,8 @@ The source column names the view that gave the figure:
    * - step18
      - 18 dB step at 200 kHz against 0 dB
      - 17.6 to 18.4 dB
-     - 17.999
-     - 18.155
+     - 17.998
+     - 18.154
      - 17.830
      - extracted
      - gain
@@ -325,23 +325,23 @@ The source column names the view that gave the figure:
    * - powerdown
      - Power-down current of the analog macro
      - at most 2 uA
-     - 0.211
-     - 0.196
-     - 1.357
+     - 0.214
+     - 0.197
+     - 1.359
      - extracted
      - pd
    * - printed
      - Power-down current of the macro with its logic
      - none (uA)
-     - 0.906
-     - 0.823
-     - 2.813
+     - 0.909
+     - 0.826
+     - 2.815
      - extracted
      - pd
    * - function_tt
      - Calibrated response inside its mask, whole macro with logic
      - at least 0 dB
-     - 0.973
+     - 0.972
      -
      -
      - extracted
@@ -349,25 +349,25 @@ The source column names the view that gave the figure:
    * - function
      - Calibrated response inside its mask, whole macro with logic
      - at least 0 dB
-     - 0.973
-     - 0.976
-     - 0.925
+     - 0.972
+     - 0.977
+     - 0.924
      - extracted
      - cal
    * - stability_dm
      - Least differential phase margin of every amplifier loop
      - at least 55 deg
-     - 63.9
-     - 59.9
-     - 68.1
+     - 63.5
+     - 59.6
+     - 67.6
      - extracted
      - stab
    * - stability_cm
      - Least common-mode phase margin of every CMFB loop
      - at least 45 deg
-     - 81.2
-     - 80.2
-     - 85.9
+     - 79.2
+     - 78.4
+     - 83.8
      - extracted
      - stab
    * - ota_stability_dm
@@ -382,26 +382,26 @@ The source column names the view that gave the figure:
    * - startup
      - Bias start-up from en or a supply ramp, to within 5% of final
      - at most 400 ns
-     - 53.4
+     - 53.0
      - 45.4
-     - 36.4
+     - 35.9
      - extracted
      - bias
    * - recovery
      - Output back within 1% of its undisturbed value after outputs held
        at either rail and a supply dip to 0.3 V
      - at most 1 %
-     - 0.168
-     - 0.168
-     - 0.046
+     - 0.143
+     - 0.169
+     - 0.042
      - extracted
      - recovery
    * - model_cutoff
      - Model cutoff against the transistors at the same corner and code
      - within +-3 %
-     - +1.310
-     - +1.328
-     - +1.926
+     - +1.054
+     - +1.095
+     - +1.625
      - model and extracted
      - model
    * - logic_bench
@@ -560,8 +560,8 @@ gain at 200 kHz stays within 0.034 dB of its setting at every code.
 The worst IM3 of two tones at 0.8 and 0.9 MHz, at 0 dB and code 16, is
 shown below against the amplitude of each tone. It comes from the model with
 its noise off (``make model-sweeps CORNER=tt``). The model reads -91.35 dBc
-at 0.4 Vppd, where the im3 bench on transistors gives -85.78 dBc at tt
-(section 4), so the curve's level is the model's and reads 5.6 dB low. The
+at 0.4 Vppd, where the im3 bench on transistors gives -84.94 dBc at tt
+(section 4), so the curve's level is the model's and reads 6.4 dB low. The
 model's only nonlinearity is a cubic term fitted to OTA2's static transfer
 (Vigla real-number filter model, section 4.2).
 

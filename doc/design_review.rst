@@ -219,7 +219,8 @@ in Icarus and Verilator) are no longer cited.
        ff_hot, where the switch's channel current from vg balances the
        junction. IM3 read -69.94 dBc at ss_cold with the plates at vss and
        -71.04 dBc at ff_hot with them at 0.37 V, against -69.85 and -72.15
-       dBc in the sign-off. At ff_hot a pull to vss cannot hold, because the
+       dBc in the sign-off of the same extraction, before design failure
+       50. At ff_hot a pull to vss cannot hold, because the
        switch lifts the plates from their side within 20 ns.
    * - Node shunts in the stability bench
      - The stab bench at 1e8 and 1e12 Ohm of shunt on every node, at tt and
@@ -273,7 +274,7 @@ below was shown by a run or a reading.
        sense side and RLS is 72 um, so the outputs sit near vcm and the
        pair keeps its headroom (``make headroom``, Vigla design failures,
        section 44). The last clean-clone sign-off, with the im3 bench at a
-       truncation tolerance of 1, reads -85.78, -69.85 and -72.15 dBc at
+       truncation tolerance of 1, reads -84.94, -70.31 and -73.42 dBc at
        tt, ss_cold and ff_hot (Vigla design failures, section 47).
      - Rows im3 and im3_stretch, im3 bench.
    * - F3

@@ -154,9 +154,9 @@ holds the known answers of the fits.
 
 The model's cutoff at 0 dB is compared below with vigla_core's at the same
 corner and at the code that the core's replica search found. The limit is
-the specification's +-3%. The figures come from ``make model CORNER=tt``
-(and CORNER=ss_cold, CORNER=ff_hot), with the drawn OTA extracted and the
-other cells as schematics, and they match the last clean-clone sign-off.
+the specification's +-3%. The figures come from the model bench of the last
+clean-clone sign-off, with the drawn OTA extracted and the other cells as
+schematics. ``make model CORNER=c`` repeats the bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -169,19 +169,19 @@ other cells as schematics, and they match the last clean-clone sign-off.
      - fc_err_pct
    * - tt
      - 13
-     - 2.0407
-     - 2.0143
-     - +1.310
+     - 2.0404
+     - 2.0191
+     - +1.054
    * - ss_cold
      - 4
-     - 2.0878
-     - 2.0604
-     - +1.328
+     - 2.0876
+     - 2.0650
+     - +1.095
    * - ff_hot
      - 23
-     - 2.0387
-     - 2.0002
-     - +1.926
+     - 2.0384
+     - 2.0058
+     - +1.625
 
 The core deck wakes the core from power-down through the replica search, as
 the gain bench does, and Newton alone solves each operating point (Vigla
@@ -214,25 +214,25 @@ switch.
      - 29.39, 29.42, 20.78
      - 34.86, 36.60, 25.87
    * - OTA1 gain, pole
-     - 367.3, 1.600 MHz
-     - 167.0, 2.626 MHz
-     - 2024, 295 kHz
+     - 367.3, 1.779 MHz
+     - 167.0, 2.962 MHz
+     - 2024, 326 kHz
    * - OTA2 gain, pole
-     - 421.6, 1.496 MHz
-     - 184.9, 2.470 MHz
-     - 2437, 271 kHz
+     - 421.6, 1.669 MHz
+     - 184.9, 2.785 MHz
+     - 2437, 301 kHz
    * - OTA_CUBIC (1/V^2)
      - 0.163
      - 0.564
      - 0.218
    * - OTA_NOISE (nV/rtHz)
-     - 7.63
-     - 9.26
-     - 6.92
+     - 7.60
+     - 9.24
+     - 6.90
    * - START_NS
-     - 215.7
-     - 207.6
-     - 297.7
+     - 199.6
+     - 205.3
+     - 295.7
 
 4 Sweeps on the model
 =====================
@@ -444,12 +444,12 @@ off, as the transistor transients have.
 
 The noise-free figures rise by 12 dB for each doubling of the tones, as a
 cubic term gives. At 0.4 Vppd each the model reads -91.35 dBc, where the im3
-bench on transistors gave -85.78 dBc at tt in the last clean-clone sign-off,
-so the model reads 5.6 dB low. The model's only nonlinearity is OTA2's cubic
+bench on transistors gave -84.94 dBc at tt in the last clean-clone sign-off,
+so the model reads 6.4 dB low. The model's only nonlinearity is OTA2's cubic
 term, fitted to its static transfer. Since the OTA's CMFB and output sinks
 were changed (Vigla design failures, section 44) that fit gives 0.163 /V^2
 at tt, about half of its earlier value, while the transistors' IM3 stayed
-near -86 dBc. The gap was not traced. The model leaves out OTA1's
+near -85 dBc. The gap was not traced. The model leaves out OTA1's
 nonlinearity, the dynamic part of OTA2's and that of the array switches, and
 IM3 is judged on the transistors alone.
 

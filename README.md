@@ -23,21 +23,21 @@ The figures below come from one sign-off run of a clean clone (`bash .ci/run`, w
 
 | Row | Limit | tt | ss_cold | ff_hot | Note |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0120 | 1.9657 | 1.9722 | extracted, cal, codes 13, 6 and 24 |
-| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 2.0031 to 2.0469 | | | extracted, cal |
+| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0174 | 1.9700 | 1.9780 | extracted, cal, codes 13, 6 and 24 |
+| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 2.0086 to 2.0524 | | | extracted, cal |
 | Wake-up | at most 10 us | 6.532 | 6.532 | 6.532 | extracted, cal |
 | Active power | at most 3 mW | 1.788 | | | extracted, cal |
-| Response mask margin | at least 0 dB | 0.973 | 0.976 | 0.925 | extracted, cal |
-| In-band IM3 | at most -60 dBc | -85.78 | -69.85 | -72.15 | extracted, im3; the -66 dBc stretch is met too |
-| Input noise at 500 kHz, 18 dB | at most 25 nV/rtHz | 15.81 | 14.63 | 18.27 | extracted, noise |
-| 6 / 12 / 18 dB steps | within 0.4 dB | 5.999 / 11.999 / 17.999 | 6.022 / 12.066 / 18.155 | 5.975 / 11.926 / 17.830 | extracted, gain |
+| Response mask margin | at least 0 dB | 0.972 | 0.977 | 0.924 | extracted, cal |
+| In-band IM3 | at most -60 dBc | -84.94 | -70.31 | -73.42 | extracted, im3; the -66 dBc stretch is met too |
+| Input noise at 500 kHz, 18 dB | at most 25 nV/rtHz | 15.81 | 14.63 | 18.28 | extracted, noise |
+| 6 / 12 / 18 dB steps | within 0.4 dB | 5.999 / 11.999 / 17.998 | 6.022 / 12.066 / 18.154 | 5.975 / 11.926 / 17.830 | extracted, gain |
 | Largest step error, 10 samples | at most 0.4 dB | 0.006 to 0.065 | | | extracted, gain |
-| Power-down current, analog macro | at most 2 uA | 0.211 | 0.196 | 1.357 | extracted, pd |
-| Least DM phase margin | at least 55 deg | 63.9 | 59.9 | 68.1 | extracted, stab |
-| Least CM phase margin | at least 45 deg | 81.2 | 80.2 | 85.9 | extracted, stab |
-| Bias start-up | at most 400 ns | 53.4 | 45.4 | 36.4 | schematic, bias |
-| Recovery (own row) | at most 1 % | 0.168 | 0.168 | 0.046 | extracted, recovery |
-| Model cutoff against transistors | within 3 % | +1.310 | +1.328 | +1.926 | model against extracted, model |
+| Power-down current, analog macro | at most 2 uA | 0.214 | 0.197 | 1.359 | extracted, pd |
+| Least DM phase margin | at least 55 deg | 63.5 | 59.6 | 67.6 | extracted, stab |
+| Least CM phase margin | at least 45 deg | 79.2 | 78.4 | 83.8 | extracted, stab |
+| Bias start-up | at most 400 ns | 53.0 | 45.4 | 35.9 | schematic, bias |
+| Recovery (own row) | at most 1 % | 0.143 | 0.169 | 0.042 | extracted, recovery |
+| Model cutoff against transistors | within 3 % | +1.054 | +1.095 | +1.625 | model against extracted, model |
 | Logic bench failures | 0 | 0 | | | RTL, Verilator |
 | Reset test unknowns | 0 | 0 | | | RTL, Icarus |
 | Routed logic, DRC / setup / hold | 0 / at least 0 / at least 0 ns | 0 / 19.28 / 0.091 | | | routed, slow and fast Liberty with 5% derate |
