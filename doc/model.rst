@@ -240,7 +240,10 @@ switch.
 The runs below are too long for CI and are carried by the model alone, with
 the parameters that the model bench fitted at tt. ``make model-sweeps
 CORNER=tt`` writes them to ``build/model_sweeps_tt``. Every figure in this
-section comes from the model.
+section comes from the model. The parameters of these runs and of section 5
+were fitted before the extraction change of Vigla design failures, section
+50, when the OTAs' poles at tt read 1.600 and 1.496 MHz against 1.779 and
+1.669 MHz now, and the sweeps were not run again after it.
 
 4.1 Cutoff over the codes
 -------------------------
