@@ -538,7 +538,7 @@ por_n is released only at full supply, 25.2 us after the ramp starts at ss_cold 
 The curves below are at tt. ``make datasheet`` draws them with
 scripts/datasheet_figures.py from the outputs of ``make model-sweeps
 CORNER=tt``, ``make noise-density`` and ``make wake-trace``, and it runs
-those targets first when their outputs are missing. The model's curves were
+those targets first when their outputs are missing. The curves were
 drawn before the extraction change of Vigla design failures, section 50, and
 not again after it.
 
