@@ -333,9 +333,9 @@ The source column names the view that gave the figure:
    * - printed
      - Power-down current of the macro with its logic
      - none (uA)
-     - 0.909
+     - 0.910
      - 0.826
-     - 2.815
+     - 2.814
      - extracted
      - pd
    * - function_tt
