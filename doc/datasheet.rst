@@ -238,13 +238,13 @@ The source column names the view that gave the figure:
      - 1.9 to 2.1 MHz
      - 2.0174
      - 1.9700
-     - 1.9780
+     - 1.9781
      - extracted
      - cal
    * - cutoff_mismatch
      - Cutoff after calibration, 6 mismatch samples
      - 1.9 to 2.1 MHz
-     - 2.0086 to 2.0524
+     - 2.0086 to 2.0525
      -
      -
      - extracted
@@ -252,17 +252,17 @@ The source column names the view that gave the figure:
    * - im3
      - In-band IM3 at 0 dB gain, two tones of 0.4 Vppd at 0.8 and 0.9 MHz
      - at most -60 dBc
-     - -84.94
-     - -70.31
-     - -73.42
+     - -85.86
+     - -70.24
+     - -72.78
      - extracted
      - im3
    * - im3_stretch
      - In-band IM3, stretch goal (gates nothing)
      - at most -66 dBc
-     - -84.94
-     - -70.31
-     - -73.42
+     - -85.86
+     - -70.24
+     - -72.78
      - extracted
      - im3
    * - noise
@@ -562,8 +562,8 @@ gain at 200 kHz stays within 0.034 dB of its setting at every code.
 The worst IM3 of two tones at 0.8 and 0.9 MHz, at 0 dB and code 16, is
 shown below against the amplitude of each tone. It comes from the model with
 its noise off (``make model-sweeps CORNER=tt``). The model reads -91.35 dBc
-at 0.4 Vppd, where the im3 bench on transistors gives -84.94 dBc at tt
-(section 4), so the curve's level is the model's and reads 6.4 dB low. The
+at 0.4 Vppd, where the im3 bench on transistors gives -85.86 dBc at tt
+(section 4), so the curve's level is the model's and reads 5.5 dB low. The
 model's only nonlinearity is a cubic term fitted to OTA2's static transfer
 (Vigla real-number filter model, section 4.2).
 

@@ -274,7 +274,7 @@ below was shown by a run or a reading.
        sense side and RLS is 72 um, so the outputs sit near vcm and the
        pair keeps its headroom (``make headroom``, Vigla design failures,
        section 44). The last clean-clone sign-off, with the im3 bench at a
-       truncation tolerance of 1, reads -84.94, -70.31 and -73.42 dBc at
+       truncation tolerance of 1, reads -85.86, -70.24 and -72.78 dBc at
        tt, ss_cold and ff_hot (Vigla design failures, section 47).
      - Rows im3 and im3_stretch, im3 bench.
    * - F3

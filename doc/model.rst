@@ -447,12 +447,12 @@ off, as the transistor transients have.
 
 The noise-free figures rise by 12 dB for each doubling of the tones, as a
 cubic term gives. At 0.4 Vppd each the model reads -91.35 dBc, where the im3
-bench on transistors gave -84.94 dBc at tt in the last clean-clone sign-off,
-so the model reads 6.4 dB low. The model's only nonlinearity is OTA2's cubic
+bench on transistors gave -85.86 dBc at tt in the last clean-clone sign-off,
+so the model reads 5.5 dB low. The model's only nonlinearity is OTA2's cubic
 term, fitted to its static transfer. Since the OTA's CMFB and output sinks
 were changed (Vigla design failures, section 44) that fit gives 0.163 /V^2
 at tt, about half of its earlier value, while the transistors' IM3 stayed
-near -85 dBc. The gap was not traced. The model leaves out OTA1's
+near -86 dBc. The gap was not traced. The model leaves out OTA1's
 nonlinearity, the dynamic part of OTA2's and that of the array switches, and
 IM3 is judged on the transistors alone.
 

@@ -23,12 +23,12 @@ The figures below come from one sign-off run of a clean clone (`bash .ci/run`, w
 
 | Row | Limit | tt | ss_cold | ff_hot | Note |
 |---|---|---|---|---|---|
-| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0174 | 1.9700 | 1.9780 | extracted, cal, codes 13, 6 and 24 |
-| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 2.0086 to 2.0524 | | | extracted, cal |
+| Cutoff after calibration | 1.9 to 2.1 MHz | 2.0174 | 1.9700 | 1.9781 | extracted, cal, codes 13, 6 and 24 |
+| Cutoff, 6 mismatch samples at tt | 1.9 to 2.1 MHz | 2.0086 to 2.0525 | | | extracted, cal |
 | Wake-up | at most 10 us | 6.532 | 6.532 | 6.532 | extracted, cal |
 | Active power | at most 3 mW | 1.788 | | | extracted, cal |
 | Response mask margin | at least 0 dB | 0.972 | 0.977 | 0.924 | extracted, cal |
-| In-band IM3 | at most -60 dBc | -84.94 | -70.31 | -73.42 | extracted, im3; the -66 dBc stretch is met too |
+| In-band IM3 | at most -60 dBc | -85.86 | -70.24 | -72.78 | extracted, im3; the -66 dBc stretch is met too |
 | Input noise at 500 kHz, 18 dB | at most 25 nV/rtHz | 15.81 | 14.63 | 18.28 | extracted, noise |
 | 6 / 12 / 18 dB steps | within 0.4 dB | 5.999 / 11.999 / 17.998 | 6.022 / 12.066 / 18.154 | 5.975 / 11.926 / 17.830 | extracted, gain |
 | Largest step error, 10 samples | at most 0.4 dB | 0.006 to 0.065 | | | extracted, gain |
@@ -47,7 +47,7 @@ The OTA alone (`signoff run signoff/ota.toml`, signoff's own extraction) ended S
 
 ### 2.1 Run time
 
-The clean clone's `bash .ci/run` took 74 minutes on 8 cores with nothing else running, against CI's aim of 30 minutes. The filter's sign-off spent 3937 s in its spec stage and 431 s on its planted faults. The whole-macro transients set the time. In that run each cal run took 24 to 30 minutes (nine runs with the mismatch samples) and each im3 run 25 to 27 minutes (three runs), against their limit of 60 minutes, so cal at ff_hot reached half of its limit. Both keep ngspice's truncation tolerance at 1, where the tolerance of 7 that had halved their time turned comparator decisions and gave IM3 that was integration error (Vigla design failures, sections 45 and 47). The ADC's sampling and reset edges hold the time step near 0.5 ns over 19.5 us (cal) and 17.5 us (im3). gain took 3 to 5 minutes a run (13 runs), and every other bench 3 to 13 minutes. Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`.
+The clean clone's `bash .ci/run` took about 76 minutes on 8 cores with nothing else running, against CI's aim of 30 minutes. The filter's sign-off spent 3797 s in its spec stage. The whole-macro transients set the time. Each cal run took 26 to 31 minutes (nine runs with the mismatch samples, limit 75) and each im3 run 22 to 24 minutes (three runs, limit 60). Both keep ngspice's truncation tolerance at 1, where the tolerance of 7 that had halved their time turned comparator decisions and gave IM3 that was integration error (Vigla design failures, sections 45 and 47). The ADC's sampling and reset edges hold cal's time step near 0.26 ns on average over 19.5 us. stab took 10 to 14 minutes a run (limit 30), gain 4 to 5 minutes (13 runs), model 5 to 6 (limit 15), and every other bench under 7 minutes. Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`, and the crossings, supply ramps and recovery at reltol 1e-4 from the targets of section 4.
 
 ## 3 Ports
 
