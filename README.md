@@ -47,7 +47,7 @@ The OTA alone (`signoff run signoff/ota.toml`, signoff's own extraction) ended S
 
 ### 2.1 Run time
 
-The clean clone's `bash .ci/run` took about 76 minutes on 8 cores with nothing else running, against CI's aim of 30 minutes. The filter's sign-off spent 3797 s in its spec stage. The whole-macro transients set the time. Each cal run took 26 to 31 minutes (nine runs with the mismatch samples, limit 75) and each im3 run 22 to 24 minutes (three runs, limit 60). Both keep ngspice's truncation tolerance at 1, where the tolerance of 7 that had halved their time turned comparator decisions and gave IM3 that was integration error (Vigla design failures, sections 45 and 47). The ADC's sampling and reset edges hold cal's time step near 0.26 ns on average over 19.5 us. stab took 10 to 14 minutes a run (limit 30), gain 4 to 5 minutes (13 runs), model 5 to 6 (limit 15), and every other bench under 7 minutes. Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`, and the crossings, supply ramps and recovery at reltol 1e-4 from the targets of section 4.
+The clean clone's `bash .ci/run` took 74 minutes on 8 cores with nothing else running, against CI's aim of 30 minutes. The filter's sign-off spent 3797 s in its spec stage and 563 s on its planted faults. The whole-macro transients set the time. Each cal run took 26 to 31 minutes (nine runs with the mismatch samples, limit 75) and each im3 run 22 to 24 minutes (three runs, limit 60). Both keep ngspice's truncation tolerance at 1, where the tolerance of 7 that had halved their time turned comparator decisions and gave IM3 that was integration error (Vigla design failures, sections 45 and 47). The ADC's sampling and reset edges hold cal's time step near 0.26 ns on average over 19.5 us. stab took 10 to 14 minutes a run (limit 30), gain 4 to 5 minutes (13 runs), model 5 to 6 (limit 15), and every other bench under 7 minutes. Records too long for CI (the cutoff over all codes, IM3 against amplitude, the gain steps over codes) come from the model through `make model-sweeps`, and the crossings, supply ramps and recovery at reltol 1e-4 from the targets of section 4.
 
 ## 3 Ports
 
