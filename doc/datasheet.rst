@@ -389,7 +389,7 @@ The source column names the view that gave the figure:
      - bias
    * - recovery
      - Output back within 1% of its undisturbed value after outputs held
-       at either rail and a supply dip to 0.3 V
+       at either rail and a dip of vdda alone to 0.3 V, with vddd held
      - at most 1 %
      - 0.143
      - 0.169
@@ -477,9 +477,11 @@ open item (section 7).
 5 Calibration and power-down timing
 ===================================
 
-por holds vigla_ctrl in reset until vddd has passed about 1.01 V. In reset
-pd is high, ready is low and the code is 16. en may rise at any time after
-that, or be tied high, in which case calibration starts when por releases.
+On a supply ramp from 0 V, por holds vigla_ctrl in reset until vddd has
+passed about 1.01 V. por does not detect a brown-out: after vddd dips to
+0.3 V and comes back, it gives no new reset. In reset pd is high, ready is
+low and the code is 16. en may rise at any time after that, or be tied
+high, in which case calibration starts when por releases.
 
 The wake-up sequence is listed below in cycles of the 32 MHz clock. Every
 output of vigla_ctrl is registered, and each change falls on a rising edge.
@@ -517,7 +519,9 @@ output of vigla_ctrl is registered, and each change falls on a rising edge.
 The wake figure of section 4 is measured by the cal bench from en to the
 later of ready and the output within 1% of its final value, with a DC input
 held. The code pins follow the search, so they are valid only while ready is
-high.
+high. The code found at a wake-up is held until the next one, so the cutoff
+then follows temperature. To recalibrate after a large temperature change,
+cycle en.
 
 A falling en is synchronised in the same way, and on the third edge pd and
 pd_tune rise and ready falls. The clock gate then stops the logic's clock

@@ -339,3 +339,10 @@ below was shown by a run or a reading.
        stab-shunts, plates, im3-plates), section 3. Runs of
        decks that were not kept are no longer cited with figures.
      - Section 3.
+   * - F10
+     - The datasheet read por as a brown-out reset, the recovery row's dip
+       as reaching vddd and the calibrated cutoff as holding over
+       temperature. No bench runs those cases.
+     - minor
+     - The datasheet and README state each condition.
+     - None needed.
