@@ -478,10 +478,10 @@ open item (section 7).
 ===================================
 
 On a supply ramp from 0 V, por holds vigla_ctrl in reset until vddd has
-passed about 1.01 V. por does not detect a brown-out: after vddd dips to
-0.3 V and comes back, it gives no new reset. In reset pd is high, ready is
-low and the code is 16. en may rise at any time after that, or be tied
-high, in which case calibration starts when por releases.
+passed about 1.01 V (``make por-ramp``). por does not detect a brown-out:
+after vddd dips to 0.3 V and comes back, it gives no new reset. In reset pd
+is high, ready is low and the code is 16. en may rise at any time after
+that, or be tied high, in which case calibration starts when por releases.
 
 The wake-up sequence is listed below in cycles of the 32 MHz clock. Every
 output of vigla_ctrl is registered, and each change falls on a rising edge.

@@ -60,7 +60,7 @@ The macro has the ports below. Digital pins swing between vss and vddd.
 | outp, outn | output | to the ADC sampling load |
 | clk | input | 32 MHz reference |
 | vref | input | comparator reference, 0.30 V nominal |
-| en | input | 1 = active, 0 = power-down; asynchronous. On a supply ramp from 0 V, por holds vigla_ctrl in reset until vddd has passed about 1.01 V. por does not detect a brown-out: after vddd dips to 0.3 V and comes back, it gives no new reset |
+| en | input | 1 = active, 0 = power-down; asynchronous. On a supply ramp from 0 V, por holds vigla_ctrl in reset until vddd has passed about 1.01 V (`make por-ramp`). por does not detect a brown-out: after vddd dips to 0.3 V and comes back, it gives no new reset |
 | gain0, gain1 | input | 0, 6, 12, 18 dB |
 | code0 to code4 | output | capacitor code found at the last wake-up |
 | ready | output | 1 once the code is final and the output has settled |
